@@ -93,7 +93,7 @@ XNT   gate   gate   VREF   VREF   sky130_fd_pr__nfet_g5v0d10v5 W=80   L=2   nf=4
 XPR   sense  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ comparator source, unit
 XNRC  sense  bias   sense_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1   as=1.16   ad=1.16   ps=8.58   pd=8.58    $ cascode for the thin copy
 XNR   sense_low half VSS   VSS    sky130_fd_pr__nfet_01v8_lvt  W=4.5  L=2   as=1.31   ad=1.31   ps=9.58   pd=9.58    $ 1.5 halving copies
-XCRD  sense  VSS    sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                                $ delay, 200 fF
+XCRD  sense  VSS    sky130_fd_pr__cap_mim_m3_1 W=5  L=5                                                                 $ delay, 50 fF
 XPIS  starve VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ crowbar limit, unit
 XPI1  sense_n sense starve VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ logic
 XNI1  sense_n sense VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4   as=0.12   ad=0.12   ps=1.42   pd=1.42    $ threshold near 0.65 V

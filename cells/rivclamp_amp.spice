@@ -1,0 +1,159 @@
+* ==========================================================================
+* rivclamp_amp.spice   two-stage Miller error amplifier for the shunt
+* ==========================================================================
+
+.subckt rivclamp_amp VREC VREF VFB VBP READY GATE VSS
+
+* --------------------------------------------------------------------------
+* Bias
+* --------------------------------------------------------------------------
+
+* tail, two units
+XMT1   tail   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMT2   tail   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+
+* NMOS bias
+XMNU   nbias  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMNB   nbias  nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ 0.68 V at 10 nA
+
+* --------------------------------------------------------------------------
+* First stage
+* --------------------------------------------------------------------------
+
+* input pair, VFB side drives X
+XM1A   x      VFB    tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ 36 um2 per side for offset
+XM1B   x      VFB    tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ 36 um2 per side for offset
+XM1C   x      VFB    tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ 36 um2 per side for offset
+XM2A   n2     VREF   tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ 36 um2 per side for offset
+XM2B   n2     VREF   tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ 36 um2 per side for offset
+XM2C   n2     VREF   tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ 36 um2 per side for offset
+
+* A fourth unit on the VREF side sinks the keeper current at balance, so the
+* keeper adds no offset while the tail has headroom.
+XM2D   n2     VREF   tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ cancels keeper
+
+* Sense pair on the same tail, one more copy of the input unit per side. Its
+* small diode follows the VREF side faster than the main mirror node, and the
+* VFB-side copy only keeps the split symmetric.
+XM1S   VSS    VFB    tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ input unit
+XM2S   n2s    VREF   tail   tail   sky130_fd_pr__pfet_g5v0d10v5 W=3    L=4   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ input unit
+XMN2S  n2s    n2s    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ small for speed
+
+* Self-cascode load. Each branch is a long bottom device under a top device
+* of 16 times its W/L, which holds the bottom at about 0.1 V of drain with no
+* cascode bias current.
+XM3TA  n2     n2     n3     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2   as=1.16   ad=1.16   ps=8.58   pd=8.58    $ 16x bottom W/L
+XM3TB  n2     n2     n3     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2   as=1.16   ad=1.16   ps=8.58   pd=8.58    $ 16x bottom W/L
+XM3BA  n3     n2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=8   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ long for matching
+XM3BB  n3     n2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=8   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ long for matching
+XM4TA  x      n2     n4     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2   as=1.16   ad=1.16   ps=8.58   pd=8.58    $ matches M3T
+XM4TB  x      n2     n4     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2   as=1.16   ad=1.16   ps=8.58   pd=8.58    $ matches M3T
+XM4BA  n4     n2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=8   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ matches M3B
+XM4BB  n4     n2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=8   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ matches M3B
+
+* --------------------------------------------------------------------------
+* Adaptive tail boost
+* --------------------------------------------------------------------------
+
+* Node boost compares three times the VREF-side sense current with one unit
+* plus half the boost, so it trips when the VREF side (five input units
+* against four) carries 5/6 of the whole tail. The trip point is a ratio,
+* so the boost never holds itself on near balance.
+XM9A   boost  n2s    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MN2S
+XM9B   boost  n2s    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MN2S
+XM9C   boost  n2s    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MN2S
+XMBU   boost  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMBS   boost  boost  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=2   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ boost copy
+XMB1   tail   boost  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=2   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ twice MBS
+XMB2   tail   boost  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=2   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ twice MBS
+
+* --------------------------------------------------------------------------
+* Second stage and compensation
+* --------------------------------------------------------------------------
+
+XMP2   GATE   x      VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 1 uA at 1.0 V
+XMNK   GATE   nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=50   L=1   as=14.5   ad=14.5   ps=100.58 pd=100.58  $ about 1 uA sink
+XCC    x      zero   sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                          $ 1 pF
+XRZ    zero   GATE   VSS    sky130_fd_pr__res_high_po_0p35 L=40                                                  $ 41 kOhm near 1/gm2
+
+* --------------------------------------------------------------------------
+* Idle clamp on X
+* --------------------------------------------------------------------------
+
+* MR copies MP2 at one unit, and MC lifts X one MD drop above rep2, so X
+* rests near the level where MP2 carries a few nA. MC is cut while READY is
+* low so that it does not fight the hold on X.
+XMR    rep1   rep1   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ replica of MP2
+XMD    rep2   rep2   rep1   rep1   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ matches MC
+XMNR   rep2   nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MNB
+XMC    clamp  rep2   x      x      sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ matches MD
+XMSC   clamp  READY  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ switch
+
+* Keeper of about 2 nA into X. Below about 1.4 V the tail has no headroom
+* and nothing else holds X up, so MP2 would turn fully on.
+XMK1   keep1  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMK2   keep2  VBP    keep1  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMK3   keep3  VBP    keep2  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMK4   x      VBP    keep3  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+
+* --------------------------------------------------------------------------
+* Fast turn-off
+* --------------------------------------------------------------------------
+
+* A comparator that runs only while GATE is high raises node off when the
+* VFB side carries twice the VREF side. Node off pulls GATE down, and while
+* GATE is still high it also lifts X to the clamp level, which resets C_c.
+* The first-stage currents are far too small to do this within a
+* microsecond. At idle GATE is at VSS, so nothing here carries current.
+XMNE   enb    GATE   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ senses GATE over 0.5 V
+XMEP   enb    VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMFT   ctail  enb    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=20  as=0.29   ad=0.29   ps=2.58   pd=2.58    $ about 0.5 uA
+XMFA   off    VFB    ctail  ctail  sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ low VSG for headroom
+XMFB   fd     VREF   ctail  ctail  sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ low VSG for headroom
+XMFN   fd     fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ comparator load
+XMFM1  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MFN
+XMFM2  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MFN
+XMFR   off    nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ releases off once GATE is low
+XMGD   GATE   off    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ beats the kick through C_c
+XMEU   offb   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XME1   offb   off    gateon VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ logic
+XME2   gateon GATE   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ senses GATE over 0.5 V
+XMXU   x      offb   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ slow lift, small kick on GATE
+
+* --------------------------------------------------------------------------
+* Power-up hold
+* --------------------------------------------------------------------------
+
+XMHX   x      READY  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ beats M4 under boost
+XMIP   readyb READY  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMIN   readyb READY  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+
+* The GATE hold is deliberately weak, so that the coarse clamp can override it.
+XMHG   GATE   readyb VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20  as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ weak hold
+
+* --------------------------------------------------------------------------
+* Coarse clamp
+* --------------------------------------------------------------------------
+
+* Two PMOS drops from VREC to GATE, enabled only while READY is low.
+XMCS   coarse1 READY VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ switch
+XMCD1  coarse2 coarse2 coarse1 coarse1 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 as=2.9 ad=2.9  ps=20.58  pd=20.58   $ sets threshold
+XMCD2  GATE   GATE   coarse2 coarse2 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 as=2.9    ad=2.9    ps=20.58  pd=20.58   $ sets threshold
+
+* --------------------------------------------------------------------------
+* Wire loads
+* --------------------------------------------------------------------------
+
+Cw_x      x      VSS  5f   $ estimated wire load
+Cw_tail   tail   VSS  3f   $ estimated wire load
+Cw_n2     n2     VSS  3f   $ estimated wire load
+Cw_boost  boost  VSS  2f   $ estimated wire load
+Cw_off    off    VSS  2f   $ estimated wire load
+Cw_offb   offb   VSS  2f   $ estimated wire load
+Cw_rep2   rep2   VSS  2f   $ estimated wire load
+Cw_n2s    n2s    VSS  2f   $ estimated wire load
+Cw_ctail  ctail  VSS  2f   $ estimated wire load
+Cw_enb    enb    VSS  2f   $ estimated wire load
+Cw_nbias  nbias  VSS  3f   $ estimated wire load
+
+.ends rivclamp_amp
