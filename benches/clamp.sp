@@ -3,47 +3,52 @@
 
 .include ../cells/rivclamp.spice
 
-* rectifier bench model
-Voc    voc  0      {vdd}
-Rs     voc  vrec   10k
-Cst    vrec 0      1n
-Vsense vrec vclamp 0
+* rectifier bench model: V_oc behind a source conductance that a slow servo
+* (30 us) sets so that the shunt current equals the target, so R_s = 1/g is
+* solved for the measured current
+.param kservo = {1/(30u*(vdd - 2.0))}
+Voc     voc     0       pwl(0 0 20u {vdd})
+Vtarget target  0       pwl(0 0 1u 100u 700u 100u 701u 2m)
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {kservo}*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(voc) v(xdut.vref) i(vsense)
-op
-set vsource = "$&v(voc)"
+save v(vrec) v(xdut.vref) i(vsense) v(gsource)
+tran 0.1u 1m 0 0.2u
 
 * ----------------------------------------------------------------------------
-* R_s solved for each shunt current, then confirmed to 1 %
+* Each point is printed only if the shunt current is within 1 % of its target
 * ----------------------------------------------------------------------------
-foreach itarget 100u 2m
-  let rhi = ($vsource - 1.6)/(0.5*$itarget)
-  let rlo = ($vsource - 2.5)/(1.5*$itarget)
-  if rlo < 1
-    let rlo = 1
-  end
-  let rstep = (rlo - rhi)/240
-  dc Rs $&rhi $&rlo $&rstep
-  let error = i(vsense)/$itarget - 1
-  meas dc rsolved find v(res-sweep) when error=0
-  alter Rs = $&rsolved
-  op
-  let ishunt = i(vsense)
-  echo "vref = $&v(xdut.vref)"
-  echo "ishunt = $&ishunt"
-  if abs(ishunt/$itarget - 1) < 0.01
-    if $itarget eq 100u
-      echo "vlim = $&v(vrec)"
-    else
-      echo "vrec_2ma = $&v(vrec)"
-    end
-  else
-    echo "shunt current $&ishunt missed $itarget by more than 1 %"
-  end
+meas tran vlim_avg avg v(vrec) from=650u to=700u
+meas tran ishunt_lim avg i(vsense) from=650u to=700u
+meas tran glim avg v(gsource) from=650u to=700u
+meas tran vrec_full avg v(vrec) from=950u to=1m
+meas tran ishunt_full avg i(vsense) from=950u to=1m
+meas tran gfull avg v(gsource) from=950u to=1m
+meas tran vref avg v(xdut.vref) from=650u to=700u
+let rsource_lim = 1/glim
+let rsource_full = 1/gfull
+echo "vref = $&vref"
+echo "rsource_lim = $&rsource_lim"
+echo "rsource_full = $&rsource_full"
+echo "ishunt_lim = $&ishunt_lim"
+echo "ishunt_full = $&ishunt_full"
+if abs(ishunt_lim/100u - 1) < 0.01
+  echo "vlim = $&vlim_avg"
+else
+  echo "shunt current $&ishunt_lim missed 100 uA by more than 1 %"
+end
+if abs(ishunt_full/2m - 1) < 0.01
+  echo "vrec_2ma = $&vrec_full"
+else
+  echo "shunt current $&ishunt_full missed 2 mA by more than 1 %"
 end
 .endc
 

@@ -3,32 +3,25 @@
 
 .include ../cells/rivclamp.spice
 
-* the specification fixes the V_rec range, so the source is stiff
-Vrec   vrec 0 1.2
+* the specification fixes the V_rec range, so the source is stiff; it settles
+* at 1.2 V, then rises slowly to 2.0 V
+Vrec   vrec 0 pwl(0 0 20u 1.2 500u 1.2 700u 2.0)
 Vsense vrec vclamp 0
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(xdut.vref) v(xdut.ready)
-
-* settled start at 1.2 V, then a slow sweep to 2.0 V
-tran 1u 1m 0 2u
-meas tran vref_low avg v(xdut.vref) from=0.95m to=1m
-meas tran ready_low avg v(xdut.ready) from=0.95m to=1m
-dc Vrec 1.2 2.0 0.01
-let vref_dc_low = v(xdut.vref)[0]
-let vref_high = v(xdut.vref)[length(v(xdut.vref)) - 1]
-let vref_lr = 100*abs(vref_high - vref_dc_low)/(vref_high*0.8)
+save v(xdut.vref) v(xdut.ready)
+tran 0.2u 900u 0 0.5u
+meas tran vref_low avg v(xdut.vref) from=450u to=500u
+meas tran vref_high avg v(xdut.vref) from=850u to=900u
+meas tran ready_low avg v(xdut.ready) from=450u to=500u
+let vref_lr = 100*abs(vref_high - vref_low)/(vref_high*0.8)
 echo "vref = $&vref_high"
-echo "vref_settled_low = $&tran1.vref_low"
-echo "ready_low = $&tran1.ready_low"
-if abs(vref_dc_low/tran1.vref_low - 1) < 0.002
-  echo "vref_lr = $&vref_lr"
-else
-  echo "the DC sweep left the reference's settled state at 1.2 V"
-end
+echo "vref_low = $&vref_low"
+echo "ready_low = $&ready_low"
+echo "vref_lr = $&vref_lr"
 .endc
 
 .end

@@ -3,51 +3,41 @@
 
 .include ../cells/rivclamp.spice
 
-* rectifier bench model
-Voc    voc  0      {vdd}
-Rs     voc  vrec   10k
-Cst    vrec 0      1n
-Vsense vrec vclamp 0
+* rectifier bench model: V_oc behind a source conductance that a slow servo
+* (30 us) sets so that the shunt current equals the target
+.param kservo = {1/(30u*(vdd - 2.0))}
+Voc     voc     0       pwl(0 0 20u {vdd})
+Vtarget target  0       pwl(0 0 1u 10u 700u 10u 701u 2m)
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {kservo}*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(voc) v(xdut.vref) i(vsense)
-op
-set vsource = "$&v(voc)"
-set vrec_low = 0
-
-* ----------------------------------------------------------------------------
-* R_s solved for each shunt current, then confirmed to 1 %
-* ----------------------------------------------------------------------------
-foreach itarget 10u 2m
-  let rhi = ($vsource - 1.6)/(0.5*$itarget)
-  let rlo = ($vsource - 2.5)/(1.5*$itarget)
-  if rlo < 1
-    let rlo = 1
-  end
-  let rstep = (rlo - rhi)/240
-  dc Rs $&rhi $&rlo $&rstep
-  let error = i(vsense)/$itarget - 1
-  meas dc rsolved find v(res-sweep) when error=0
-  alter Rs = $&rsolved
-  op
-  let ishunt = i(vsense)
-  echo "vref = $&v(xdut.vref)"
-  echo "ishunt = $&ishunt"
-  if abs(ishunt/$itarget - 1) < 0.01
-    if $itarget eq 10u
-      set vrec_low = "$&v(vrec)"
-    else
-      if $vrec_low gt 0
-        let rise = 1000*(v(vrec) - $vrec_low)
-        echo "rise = $&rise"
-      end
-    end
+save v(vrec) v(xdut.vref) i(vsense)
+tran 0.1u 1m 0 0.2u
+meas tran vrec_low avg v(vrec) from=650u to=700u
+meas tran ishunt_low avg i(vsense) from=650u to=700u
+meas tran vrec_high avg v(vrec) from=950u to=1m
+meas tran ishunt_high avg i(vsense) from=950u to=1m
+meas tran vref avg v(xdut.vref) from=650u to=700u
+let rise = 1000*(vrec_high - vrec_low)
+echo "vref = $&vref"
+echo "ishunt_low = $&ishunt_low"
+echo "ishunt_high = $&ishunt_high"
+if abs(ishunt_low/10u - 1) < 0.01
+  if abs(ishunt_high/2m - 1) < 0.01
+    echo "rise = $&rise"
   else
-    echo "shunt current $&ishunt missed $itarget by more than 1 %"
+    echo "shunt current $&ishunt_high missed 2 mA by more than 1 %"
   end
+else
+  echo "shunt current $&ishunt_low missed 10 uA by more than 1 %"
 end
 .endc
 

@@ -18,28 +18,31 @@ Iprobe 0 probe 0 ac 0
 xshunt vclamp probe 0                           rivclamp_shunt
 
 .control
+save v(vrec) v(voc) v(vref) v(probe) i(vsense) i(vprobe)
 op
 set vsource = "$&v(voc)"
 
 * ----------------------------------------------------------------------------
-* R_s solved for each shunt current, then the two probe runs
+* R_s solved for each shunt current in two operating points, then the two
+* probe runs. The operating points are checked against V_ref and V_rec,
+* because a self-biased circuit can converge to a wrong state.
 * ----------------------------------------------------------------------------
 foreach itarget 10u 100u 2m
-  let rhi = ($vsource - 1.6)/(0.5*$itarget)
-  let rlo = ($vsource - 2.5)/(1.5*$itarget)
-  if rlo < 1
-    let rlo = 1
-  end
-  let rstep = (rlo - rhi)/240
-  dc Rs $&rhi $&rlo $&rstep
-  let error = i(vsense)/$itarget - 1
-  meas dc rsolved find v(res-sweep) when error=0
-  alter Rs = $&rsolved
+  let rsource = ($vsource - 2.0)/$itarget
+  set rsource = "$&rsource"
+  alter Rs = $rsource
+  op
+  let iown = ($vsource - v(vrec))/$rsource - i(vsense)
+  let rsource = ($vsource - v(vrec))/($itarget + iown)
+  set rsource = "$&rsource"
+  alter Rs = $rsource
   op
   let ishunt = i(vsense)
-  echo "vref = $&v(vref)"
-  echo "ishunt = $&ishunt"
   set ishunt = "$&ishunt"
+  echo "vref = $&v(vref)"
+  echo "vrec = $&v(vrec)"
+  echo "ishunt = $ishunt"
+  echo "rsource = $rsource"
 
   alter Vprobe acmag = 1
   alter Iprobe acmag = 0

@@ -3,51 +3,58 @@
 
 .include ../cells/rivclamp.spice
 
-* rectifier bench model: a weak source below the limit plus a switched one
-* whose conductance falls to zero in 1 us; gfrom is in uS
-Voc    voc   0      {vdd}
-Rweak  voc   vrec   {(vdd - 1.9)/100n}
-Vgfrom gfrom 0      0
-Vedge  edge  0      pwl(0 1 20u 1 21u 0)
-Bfield voc   vrec   I = (v(voc) - v(vrec))*1e-6*v(gfrom)*v(edge)
-Cst    vrec  0      1n
-Vsense vrec  vclamp 0
+* rectifier bench model. A servo solves the field conductance for the target
+* and is frozen at 500 us; the field then falls to zero in 1 us at 520 us and
+* a weak branch leaves 100 nA at 1.9 V.
+.param kservo = {1/(30u*(vdd - 2.0))}
+Voc     voc     0       pwl(0 0 20u {vdd})
+Vtarget target  0       dc 100u
+Venable enable  0       pwl(0 0 1u 1 500u 1 501u 0)
+Vfield  field   0       dc 1
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)*v(field)
+Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12
+Rweak   voc     vrec    {(vdd - 1.9)/100n}
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(voc) v(xdut.vref) i(vsense)
-op
-set vsource = "$&v(voc)"
+save v(vrec) v(xdut.vref) i(vsense)
 
-* V_Lim and the 2 mA point from one sweep of the field conductance
-let gmax = 1e6*3m/($vsource - 2.4)
-let gstep = gmax/600
-dc Vgfrom 0 $&gmax $&gstep
-let error_lim = i(vsense)/100u - 1
-let error_full = i(vsense)/2m - 1
-meas dc vlim find v(vrec) when error_lim=0
-meas dc gfull find v(v-sweep) when error_full=0
+* V_Lim from the servo at 100 uA
+tran 0.1u 500u 0 0.2u
+meas tran vlim avg v(vrec) from=450u to=500u
+meas tran ishunt_lim avg i(vsense) from=450u to=500u
 set vlim = "$&vlim"
+set ishunt_lim = "$&ishunt_lim"
 echo "vlim = $vlim"
-alter Vgfrom dc = $&gfull
+echo "ishunt_lim = $ishunt_lim"
 
 * ----------------------------------------------------------------------------
-* Field off: the shunt must let go before V_rec sags
+* Field off after 2 mA: the shunt must let go before V_rec sags
 * ----------------------------------------------------------------------------
-tran 0.05u 300u 0 0.1u
-meas tran ishunt_start avg i(vsense) from=10u to=20u
-meas tran vmin min v(vrec) from=20u to=300u
+alter Vtarget dc = 2m
+alter Vfield pwl = [ 0 1 520u 1 521u 0 ]
+tran 0.05u 800u 0 0.1u
+meas tran ishunt_start avg i(vsense) from=480u to=520u
+meas tran vmin min v(vrec) from=520u to=800u
+meas tran vref avg v(xdut.vref) from=780u to=800u
+meas tran ishunt_late max i(vsense) from=640u to=800u
 let undershoot = 1000*($vlim - vmin)
-let late = time gt 120u
-let ishunt_late = 1e6*vecmax(i(vsense)*late)
-meas tran vref avg v(xdut.vref) from=280u to=300u
 echo "vref = $&vref"
 echo "ishunt_start = $&ishunt_start"
 echo "ishunt_late = $&ishunt_late"
+echo "vmin = $&vmin"
 if abs(ishunt_start/2m - 1) < 0.01
-  echo "undershoot = $&undershoot"
+  if abs($ishunt_lim/100u - 1) < 0.01
+    echo "undershoot = $&undershoot"
+  else
+    echo "shunt current $ishunt_lim missed 100 uA by more than 1 %"
+  end
 else
   echo "shunt current $&ishunt_start missed 2 mA by more than 1 %"
 end

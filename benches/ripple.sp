@@ -3,36 +3,25 @@
 
 .include ../cells/rivclamp.spice
 
-* rectifier bench model, field switched on at t = 0 in the transient
-Voc    voc  0      dc {vdd} pwl(0 0 10u {vdd})
-Rs     voc  vrec   10k
-Cst    vrec 0      1n
-Vsense vrec vclamp 0
+* rectifier bench model: the servo solves the source conductance for 100 uA
+* and is frozen at 600 us, so the source is a fixed Thevenin from then on
+.param kservo = {1/(30u*(vdd - 2.0))}
+Voc     voc     0       pwl(0 0 20u {vdd})
+Vtarget target  0       pwl(0 0 1u 100u)
+Venable enable  0       pwl(0 1 600u 1 601u 0)
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(voc) v(xdut.vref) i(vsense)
-op
-set vsource = "$&v(voc)"
-
-* R_s solved for 100 uA
-let rhi = ($vsource - 1.6)/50u
-let rlo = ($vsource - 2.5)/150u
-if rlo < 1
-  let rlo = 1
-end
-let rstep = (rlo - rhi)/240
-dc Rs $&rhi $&rlo $&rstep
-let error = i(vsense)/100u - 1
-meas dc rsolved find v(res-sweep) when error=0
-alter Rs = $&rsolved
-
-* ----------------------------------------------------------------------------
-* Power-up, then 200 us of steady state after 1 ms
-* ----------------------------------------------------------------------------
-tran 0.2u 1.2m 0 0.2u
+save v(vrec) v(xdut.vref) i(vsense)
+tran 0.1u 1.2m 0 0.2u
 meas tran vmax max v(vrec) from=1m to=1.2m
 meas tran vmin min v(vrec) from=1m to=1.2m
 meas tran ishunt avg i(vsense) from=1m to=1.2m

@@ -3,51 +3,76 @@
 
 .include ../cells/rivclamp.spice
 
-* rectifier bench model: a weak source below the limit plus a switched one
-* whose conductance steps in 1 us; gfrom and gto are in uS
-Voc    voc   0      {vdd}
-Rweak  voc   vrec   {(vdd - 1.9)/100n}
-Vgfrom gfrom 0      0
-Vgto   gto   0      0
-Vedge  edge  0      pwl(0 0 20u 0 21u 1)
-Bfield voc   vrec   I = (v(voc) - v(vrec))*1e-6*(v(gfrom) + (v(gto) - v(gfrom))*v(edge))
-Cst    vrec  0      1n
-Vsense vrec  vclamp 0
+* rectifier bench model. A servo solves the field conductance for the starting
+* current and is frozen at 500 us. A second field branch of conductance
+* gstep (uS) switches on in 1 us at 520 us and adds 200 uA at V_Lim. For the
+* start from zero excess the servo is idle, a 1.9 V holding source sets
+* V_rec below the limit until 480 us, and a weak branch leaves 100 nA.
+.param kservo = {1/(30u*(vdd - 2.0))}
+Voc     voc     0       pwl(0 0 20u {vdd})
+Vtarget target  0       dc 0
+Venable enable  0       pwl(0 0 1u 1 500u 1 501u 0)
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12
+Vgstep  gstep   0       dc 0
+Vedge   edge    0       pwl(0 0 520u 0 521u 1)
+Bstep   voc     vrec    I = (v(voc) - v(vrec))*1e-6*v(gstep)*v(edge)
+Rweak   voc     vrec    {(vdd - 1.9)/100n}
+Vhold   hold    0       pwl(0 0 20u 1.9)
+Vholdon holdon  0       dc 0
+Bhold   hold    vrec    I = (v(hold) - v(vrec))*1m*v(holdon)*(time < 480u ? 1 : 0)
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(voc) v(xdut.vref) i(vsense)
-op
-set vsource = "$&v(voc)"
 
-* V_Lim: the field conductance solved for 100 uA of shunt current
-let gmax = 1e6*300u/($vsource - 2.4)
-let gstep = gmax/300
-dc Vgfrom 0 $&gmax $&gstep
-let error = i(vsense)/100u - 1
-meas dc vlim find v(vrec) when error=0
+* V_Lim from the servo at 100 uA
+alter Vtarget dc = 100u
+tran 0.1u 500u 0 0.2u
+meas tran vlim avg v(vrec) from=450u to=500u
+meas tran ishunt_lim avg i(vsense) from=450u to=500u
+meas tran vsource avg v(voc) from=450u to=500u
 set vlim = "$&vlim"
+set vsource = "$&vsource"
+set ishunt_lim = "$&ishunt_lim"
 echo "vlim = $vlim"
+echo "ishunt_lim = $ishunt_lim"
+let gstep = 1e6*200u/($vsource - $vlim)
+set gstep = "$&gstep"
 
 * ----------------------------------------------------------------------------
 * Steps from zero and from 10 uA of excess current
 * ----------------------------------------------------------------------------
 foreach ifrom 0 10u
-  let gfrom = 1e6*$ifrom/($vsource - $vlim)
-  let gto = 1e6*($ifrom + 200u)/($vsource - $vlim)
-  alter Vgfrom dc = $&gfrom
-  alter Vgto dc = $&gto
-  tran 0.05u 300u 0 0.1u
-  meas tran vpeak max v(vrec) from=20u to=300u
-  meas tran vend avg v(vrec) from=280u to=300u
-  meas tran ishunt_end avg i(vsense) from=280u to=300u
+  alter Vtarget dc = $ifrom
+  if $ifrom eq 0
+    alter Vholdon dc = 1
+  else
+    alter Vholdon dc = 0
+  end
+  alter Vgstep dc = $gstep
+  tran 0.05u 800u 0 0.1u
+  meas tran ishunt_before avg i(vsense) from=500u to=520u
+  meas tran vbefore avg v(vrec) from=500u to=520u
+  meas tran vpeak max v(vrec) from=520u to=800u
+  meas tran vend avg v(vrec) from=780u to=800u
+  meas tran vref avg v(xdut.vref) from=780u to=800u
   let overshoot = 1000*(vpeak - $vlim)
-  meas tran vref avg v(xdut.vref) from=280u to=300u
   echo "vref = $&vref"
-  echo "ishunt_end = $&ishunt_end"
-  echo "overshoot = $&overshoot"
+  echo "ishunt_before = $&ishunt_before"
+  echo "vbefore = $&vbefore"
+  echo "vend = $&vend"
+  if abs($ishunt_lim/100u - 1) < 0.01
+    echo "overshoot = $&overshoot"
+  else
+    echo "shunt current $ishunt_lim missed 100 uA by more than 1 %"
+  end
 end
 .endc
 

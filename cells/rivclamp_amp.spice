@@ -66,6 +66,7 @@ XMBU   boost  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=
 XMBS   boost  boost  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=2   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ boost copy
 XMB1   tail   boost  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=2   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ twice MBS
 XMB2   tail   boost  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=2   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ twice MBS
+XMBH   boost  run    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ boost off during hold
 
 * --------------------------------------------------------------------------
 * Second stage and compensation
@@ -81,13 +82,13 @@ XRZ    zero   GATE   VSS    sky130_fd_pr__res_high_po_0p35 L=40                 
 * --------------------------------------------------------------------------
 
 * MR copies MP2 at one unit, and MC lifts X one MD drop above rep2, so X
-* rests near the level where MP2 carries a few nA. MC is cut while READY is
-* low so that it does not fight the hold on X.
+* rests near the level where MP2 carries a few nA. MC is cut during the hold
+* so that it does not fight the pull-up on X.
 XMR    rep1   rep1   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ replica of MP2
 XMD    rep2   rep2   rep1   rep1   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ matches MC
 XMNR   rep2   nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MNB
 XMC    clamp  rep2   x      x      sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ matches MD
-XMSC   clamp  READY  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ switch
+XMSC   clamp  run    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ switch
 
 * Keeper of about 2 nA into X. Below about 1.4 V the tail has no headroom
 * and nothing else holds X up, so MP2 would turn fully on.
@@ -121,24 +122,64 @@ XME2   gateon GATE   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=
 XMXU   x      offb   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ slow lift, small kick on GATE
 
 * --------------------------------------------------------------------------
-* Power-up hold
+* Hold
 * --------------------------------------------------------------------------
 
-XMHX   x      READY  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ beats M4 under boost
+* The hold is asserted while READY is low and also while the first stage has
+* no headroom. Below that level nothing in the amplifier can lift X, so a shunt
+* that has pulled V_rec down would otherwise stay on with GATE near VREC.
+
+* READY inverter
 XMIP   readyb READY  VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
 XMIN   readyb READY  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
 
-* The GATE hold is deliberately weak, so that the coarse clamp can override it.
-XMHG   GATE   readyb VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20  as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ weak hold
+* headroom sense
+* A copy of the input stack on one reference unit. Node starve rises when the
+* copy can no longer carry half a unit, which happens at about the same V_rec
+* as the tail of the pair. With the reference dead, READY is low as well.
+XMSU   stail  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMSR   sdiode VREF   stail  stail  sky130_fd_pr__pfet_g5v0d10v5 W=12   L=4   as=3.48   ad=3.48   ps=24.58  pd=24.58   $ four input units
+XMSN   sdiode sdiode VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ sense load
+XMSM   starve sdiode VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MSN
+XMSP1  spull  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMSP2  starve VBP    spull  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ two in series, about half a unit
+
+* run, NOR of readyb and starve
+XMRP1  run1   readyb VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMRP2  run    starve run1   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMRN1  run    readyb VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMRN2  run    starve VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMHP   hold   run    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMHN   hold   run    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+
+* X to VREC
+XMHX   x      run    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ beats M4 under boost
+
+* GATE to VSS through R_z
+* X ramps with VREC during the hold, and C_c then pushes about C_c*dV/dt into
+* GATE. Grounding the C_c end of R_z sinks that current before it reaches
+* GATE and leaves a 41 kOhm pull-down that the coarse clamp can still beat.
+XMHZ   zero   hold   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=10   L=0.5 as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 1/20 of the shunt W/L, so the shunt stays under 5 uA before it turns on
 
 * --------------------------------------------------------------------------
 * Coarse clamp
 * --------------------------------------------------------------------------
 
-* Two PMOS drops from VREC to GATE, enabled only while READY is low.
+* Two PMOS drops from VREC to GATE, enabled only while READY is low. They
+* work into R_z and MHZ, so GATE sits near 41 kOhm times their current.
 XMCS   coarse1 READY VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ switch
 XMCD1  coarse2 coarse2 coarse1 coarse1 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 as=2.9 ad=2.9  ps=20.58  pd=20.58   $ sets threshold
 XMCD2  GATE   GATE   coarse2 coarse2 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 as=2.9    ad=2.9    ps=20.58  pd=20.58   $ sets threshold
+
+* --------------------------------------------------------------------------
+* Reference filter
+* --------------------------------------------------------------------------
+
+* The input gates couple VREF to the tails, which swing by a volt when the
+* boost trips or V_rec falls. Without this capacitor VREF dropped by 0.2 to
+* 0.4 V at such an edge, and the amplifier then drove the shunt until V_rec
+* collapsed.
+XCREF  VREF   VSS    sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                          $ 1 pF
 
 * --------------------------------------------------------------------------
 * Wire loads
@@ -155,5 +196,9 @@ Cw_n2s    n2s    VSS  2f   $ estimated wire load
 Cw_ctail  ctail  VSS  2f   $ estimated wire load
 Cw_enb    enb    VSS  2f   $ estimated wire load
 Cw_nbias  nbias  VSS  3f   $ estimated wire load
+Cw_starve starve VSS  2f   $ estimated wire load
+Cw_stail  stail  VSS  2f   $ estimated wire load
+Cw_run    run    VSS  2f   $ estimated wire load
+Cw_hold   hold   VSS  2f   $ estimated wire load
 
 .ends rivclamp_amp

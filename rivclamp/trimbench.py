@@ -19,7 +19,11 @@ from rivclamp import trim
 ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "cells" / "rivclamp.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-SWEEP_POINTS = 240
+
+# the target ramps slowly over the limit once the macro has settled
+SWEEP_TARGET = "0 0 1u 50u 500u 50u 900u 200u"
+SWEEP_FROM = 500e-6
+HOLD_TARGET = "0 0 1u 100u"
 
 
 class BenchError(RuntimeError):
@@ -37,18 +41,24 @@ def trim_connections(code):
     return " ".join("vrec" if code >> bit & 1 else "0" for bit in range(4))
 
 
-def deck(code, body, at_27c):
+def deck(code, target, body, at_27c):
     temperature = ".temp 27\n" if at_27c else ""
     return f"""* rivclamp trim bench, code {code}
 .include {os.environ["SIGNOFF_HEADER"]}
 {temperature}.include {os.environ["SIGNOFF_NETLIST"]}
 {top_level()}
 
-* rectifier bench model
-Voc    voc  0      {{vdd}}
-Rs     voc  vrec   10k
-Cst    vrec 0      1n
-Vsense vrec vclamp 0
+* rectifier bench model: V_oc behind a source conductance that a slow servo
+* (30 us) sets so that the shunt current follows the target
+.param kservo = {{1/(30u*(vdd - 2.0))}}
+Voc     voc     0       pwl(0 0 20u {{vdd}})
+Vtarget target  0       pwl({target})
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {{kservo}}*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
 
 xdut vrec vclamp 0 {trim_connections(code)} rivclamp
 
@@ -59,53 +69,56 @@ xdut vrec vclamp 0 {trim_connections(code)} rivclamp
 """
 
 
-def sweep_body(sweep_file):
-    """R_s swept so that the shunt current spans 50 uA to 150 uA."""
-    return f"""save v(vrec) v(voc) v(xdut.vref) i(vsense)
-op
-set vsource = "$&v(voc)"
-let rhi = ($vsource - 1.6)/50u
-let rlo = ($vsource - 2.5)/150u
-if rlo < 1
-  let rlo = 1
-end
-let rstep = (rlo - rhi)/{SWEEP_POINTS}
-dc Rs $&rhi $&rlo $&rstep
-let rsource = v(res-sweep)
+def sweep_body(raw_file):
+    return f"""save v(vrec) v(xdut.vref) i(vsense)
+tran 0.1u 900u 0 0.2u
 let vrec = v(vrec)
 let ishunt = i(vsense)
 let vref = v(xdut.vref)
 set wr_vecnames
 set wr_singlescale
-wrdata {sweep_file} rsource vrec ishunt vref"""
+wrdata {raw_file} vrec ishunt vref"""
 
 
-def point_body(rsource):
-    return f"""save v(vrec) v(xdut.vref) i(vsense)
-alter Rs = {rsource!r}
-op
-echo "point vrec = $&v(vrec)"
-echo "point ishunt = $&i(vsense)"
-echo "point vref = $&v(xdut.vref)"
+def hold_body():
+    return """save v(vrec) v(xdut.vref) i(vsense)
+tran 0.1u 700u 0 0.2u
+meas tran vrec_hold avg v(vrec) from=600u to=700u
+meas tran ishunt_hold avg i(vsense) from=600u to=700u
+meas tran vref_hold avg v(xdut.vref) from=600u to=700u
+echo "point vrec = $&vrec_hold"
+echo "point ishunt = $&ishunt_hold"
+echo "point vref = $&vref_hold"
 """
 
 
 def simulate(directory, name, text):
     """Run one deck in the run folder and return its log."""
     deck_file = directory / f"{name}.sp"
-    log_file = directory / f"{name}.log"
     deck_file.write_text(text)
     (directory / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=directory,
                             capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
-    log_file.write_text(log)
+    (directory / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"{deck_file}: ngspice exited {result.returncode}")
     for line in log.splitlines():
         if line.lower().startswith("error"):
             raise BenchError(f"{deck_file}: {line}")
     return log
+
+
+def write_sweep(raw_file, sweep_file):
+    """Keep the slow ramp of the run as the V_rec and shunt-current sweep."""
+    columns = trim.read_sweep(raw_file)
+    keep = columns["time"] >= SWEEP_FROM
+    if keep.sum() < 10:
+        raise BenchError(f"{raw_file}: fewer than 10 points after {SWEEP_FROM * 1e6:g} us")
+    rows = zip(columns["vrec"][keep], columns["ishunt"][keep], columns["vref"][keep])
+    text = "# V_rec and shunt current on the slow ramp of the trim bench\nvrec ishunt vref\n"
+    text += "".join(f"{vrec:.9e} {ishunt:.9e} {vref:.9e}\n" for vrec, ishunt, vref in rows)
+    Path(sweep_file).write_text(text)
 
 
 def point_values(log):
@@ -115,7 +128,7 @@ def point_values(log):
             name, _, number = line[len("point "):].partition(" = ")
             values[name.strip()] = float(number)
     if set(values) != {"vrec", "ishunt", "vref"}:
-        raise BenchError(f"the operating point printed {sorted(values)}")
+        raise BenchError(f"the held point printed {sorted(values)}")
     return values
 
 
@@ -127,21 +140,18 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
 
     # measurement at the centre code and 27 C
-    centre_sweep = directory / "centre_27c.dat"
-    simulate(directory, "centre_27c", deck(trim.CENTRE_CODE, sweep_body(centre_sweep.name), True))
-    vlim_centre, code = trim.code_from_sweep(centre_sweep)
+    raw_file = directory / "centre_27c.raw.dat"
+    sweep_file = directory / "centre_27c.dat"
+    body = sweep_body(raw_file.name)
+    simulate(directory, "centre_27c", deck(trim.CENTRE_CODE, SWEEP_TARGET, body, True))
+    write_sweep(raw_file, sweep_file)
+    vlim_centre, code = trim.code_from_sweep(sweep_file)
 
-    # the picked code at this run's own corner and temperature
-    trimmed_sweep = directory / "trimmed.dat"
-    simulate(directory, "trimmed", deck(code, sweep_body(trimmed_sweep.name), False))
-    sweep = trim.read_sweep(trimmed_sweep)
-    rsource = trim.value_at_current(sweep["vrec"], sweep["ishunt"], sweep["rsource"])
-
-    # R_s solved for 100 uA, confirmed to 1 %
-    point = point_values(simulate(directory, "trimmed_point", deck(code, point_body(rsource), False)))
+    # the picked code at this run's own corner and temperature, 100 uA held
+    log = simulate(directory, "trimmed", deck(code, HOLD_TARGET, hold_body(), False))
+    point = point_values(log)
     if abs(point["ishunt"] / trim.LIMIT_AMPS - 1) > 0.01:
-        raise BenchError(f"shunt current {point['ishunt']:.4g} A at the solved R_s "
-                         f"misses 100 uA by more than 1 %")
+        raise BenchError(f"shunt current {point['ishunt']:.4g} A misses 100 uA by more than 1 %")
 
     print(f"code = {code}")
     print(f"vref = {point['vref']:.6f}")

@@ -1,0 +1,110 @@
+================
+Design failures
+================
+
+Each design failure met while building the macro is kept here with its cause
+and fix. Figures name the deck or run that made them.
+
+1 Reference
+===========
+
+1.1 First reference far from flat
+---------------------------------
+
+The first reference gave V_ref = 0.556 V at tt, 27 C, drifted 2180 ppm/C by
+the box method over -20 to 70 C and moved 7 %/V from 1.2 to 2.0 V (settled
+transients of the block bench at tt). Its loop current is set by the lower
+halving NMOS at V_GS = V_D/2 and falls from 16 nA at -20 C to 6.3 nA at 70 C,
+so V_D/2 falls at 1.63 mV/K. Its differential PTAT stage added a voltage that
+did not grow with temperature (0.143, 0.152 and 0.139 V at -20, 27 and 70 C).
+
+Three causes were found in the differential stage by sweeping it alone with
+ideal currents:
+
+* Thin-oxide pfet_01v8 pairs ran near moderate inversion at 8 nA, where the
+  gate-source difference is no longer n V_T ln(X).
+* The first size ratio mixed a W = 1 um input with a W = 20 um output, which
+  fall in different model bins with different thresholds.
+* With a thin-oxide NMOS load mirror of 0.5 V the input device lost its
+  drain headroom above 40 C and went into triode.
+
+Fix: the pair is now thick oxide (pfet_g5v0d10v5, slope factor near 1.9), the
+ratio is built from identical 8 um fingers (1 against 40), and the load mirror
+is a low-threshold nfet_01v8_lvt near 0.3 V. The self-cascode stage uses
+thick-oxide NMOS fingers in isolated p-wells (1 against 40) with three
+injection units. The block bench then gave 0.774 V and 84 ppm/C at tt, 181
+ppm/C at ss and 133 ppm/C at ff (DC temperature sweeps of the reference alone
+at 2.0 V). The ss figure is still over the limit and stands in the pending
+list.
+
+1.2 Flat level above the plan
+-----------------------------
+
+With the loop current falling with temperature, V_D/2 falls at 1.63 mV/K and
+the flat level of V_D/2 plus PTAT is near 0.77 V, not 0.65 V. The sampler was
+changed from 4 of 12 units to 5 of 13 units, so V_Lim at code 8 is 2.6 V_ref
+(2.013 V in the sampler bench at tt with V_ref = 0.7744 V).
+
+1.3 Slow READY
+--------------
+
+READY rose 250 us after a 20 us ramp at tt and 850 us at ss, -20 C, because a
+200 fF capacitor is charged by about one mirror unit. The capacitor was cut to
+50 fF, and READY now rises at 76 us (tt), 207 us (ss, -20 C) and 43 us
+(ff, 70 C), with V_ref within 0.1 % of its final value at that moment.
+
+2 Sampler
+=========
+
+2.1 Kit p-well diode stops ngspice
+----------------------------------
+
+The p-well to deep n-well junctions of the stack were to be modelled with the
+kit's parasitic diode sky130_fd_pr__model__parasitic__diode_pw2dn. With it
+the operating point fell into a false state (393 uA with VSAMP near 0), and a
+single diode behind 1 GOhm did not finish in 10 minutes. The junctions are
+left out of the schematic. They add about 0.6 pF from each inner node to VREC
+(0.38 fF/um2 over about 1700 um2), so the AC ratio and the settling figures of
+the sampler are optimistic until the drawn core is extracted.
+
+2.2 Switched bottom capacitor not used
+--------------------------------------
+
+The plan switched the bottom capacitor with the trim bits so that the AC ratio
+follows the code. In weak inversion every unit has a conductance of
+I/(n V_T) whatever its width, so the incremental ratio of the stack does not
+follow the code (0.3348, 0.3333 and 0.3322 at codes 0, 8 and 15 in the first
+cut). A fixed divider matches that ratio, and a switched one would add a
+creep of about 10 % of every step. The divider is fixed.
+
+3 Whole macro
+=============
+
+3.1 DC sweeps of the source resistance do not converge
+------------------------------------------------------
+
+The first clamp bench swept R_s in a DC analysis. Every point needed gmin and
+source stepping, and one sweep ran for over 10 minutes without finishing. The
+self-biased reference and the comparators of the amplifier give more than one
+DC state (a DC temperature sweep of the whole macro jumped to V_ref = 1.18 V at
+32 C). Every bench now works from a settled transient, in which a slow servo
+(30 us) sets the source conductance until the shunt current equals the target.
+The loop bench still needs operating points and checks V_ref and V_rec in
+each.
+
+3.2 Shunt on during the power-up hold
+-------------------------------------
+
+On the 20 us ramp to 2.2 V at tt the shunt drew 141 uA below 1.7 V (powerup
+bench). X is held at VREC while READY is low, so it ramps with V_rec and C_c
+couples about 0.1 uA into GATE, which the weak hold NMOS cannot sink.
+
+3.3 Latch in a low state after READY
+------------------------------------
+
+At ss, -20 C, with the field ramping to 2.6 V behind 300 Ohm, V_rec rises to
+2.59 V while the shunt is held. When READY rises the shunt turns on hard,
+V_rec collapses to 1.24 V and stays there with 4.5 mA in the shunt, X near 0
+and GATE near V_rec, because at 1.2 V the first stage, the turn-off path and
+the sink have no headroom. The same state appeared at tt in the surge bench
+(V_rec ends at 1.16 V) and at 55 and 70 C in the drift bench.
