@@ -8,7 +8,7 @@
 * solved for the measured current
 .param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
-Vtarget target  0       pwl(0 0 1u 100u 700u 100u 701u 2m)
+Vtarget target  0       pwl(0 0 1u 100u 1.2m 100u 1.201m 2m)
 Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
 Bservo  0       gsource I = {kservo}*(v(target) - i(vsense))
 Cservo  gsource 0       1
@@ -21,18 +21,18 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(xdut.vref) i(vsense) v(gsource)
-tran 0.1u 1m 0 0.2u
+tran 0.1u 1.5m 0 0.2u
 
 * ----------------------------------------------------------------------------
 * Each point is printed only if the shunt current is within 1 % of its target
 * ----------------------------------------------------------------------------
-meas tran vlim_avg avg v(vrec) from=650u to=700u
-meas tran ishunt_lim avg i(vsense) from=650u to=700u
-meas tran glim avg v(gsource) from=650u to=700u
-meas tran vrec_full avg v(vrec) from=950u to=1m
-meas tran ishunt_full avg i(vsense) from=950u to=1m
-meas tran gfull avg v(gsource) from=950u to=1m
-meas tran vref avg v(xdut.vref) from=650u to=700u
+meas tran vlim_avg avg v(vrec) from=1.1m to=1.2m
+meas tran ishunt_lim avg i(vsense) from=1.1m to=1.2m
+meas tran glim avg v(gsource) from=1.1m to=1.2m
+meas tran vrec_full avg v(vrec) from=1.4m to=1.5m
+meas tran ishunt_full avg i(vsense) from=1.4m to=1.5m
+meas tran gfull avg v(gsource) from=1.4m to=1.5m
+meas tran vref avg v(xdut.vref) from=1.1m to=1.2m
 let rsource_lim = 1/glim
 let rsource_full = 1/gfull
 echo "vref = $&vref"

@@ -23,9 +23,9 @@ set vref_low = 10
 set vref_high = 0
 foreach celsius -20 -5 10 25 40 55 70
   option temp = $celsius
-  tran 0.2u 700u 0 0.5u
-  meas tran vref_now avg v(xdut.vref) from=650u to=700u
-  meas tran vrec_now avg v(vrec) from=650u to=700u
+  tran 0.2u 1m 0 0.5u
+  meas tran vref_now avg v(xdut.vref) from=0.95m to=1m
+  meas tran vrec_now avg v(vrec) from=0.95m to=1m
   echo "vref_at_$celsius = $&vref_now"
   echo "vrec_at_$celsius = $&vrec_now"
   if vref_now lt $vref_low

@@ -7,7 +7,7 @@
 * (30 us) sets so that the shunt current equals the target
 .param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
-Vtarget target  0       pwl(0 0 1u 10u 700u 10u 701u 2m)
+Vtarget target  0       pwl(0 0 1u 10u 1.2m 10u 1.201m 2m)
 Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
 Bservo  0       gsource I = {kservo}*(v(target) - i(vsense))
 Cservo  gsource 0       1
@@ -20,12 +20,12 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(xdut.vref) i(vsense)
-tran 0.1u 1m 0 0.2u
-meas tran vrec_low avg v(vrec) from=650u to=700u
-meas tran ishunt_low avg i(vsense) from=650u to=700u
-meas tran vrec_high avg v(vrec) from=950u to=1m
-meas tran ishunt_high avg i(vsense) from=950u to=1m
-meas tran vref avg v(xdut.vref) from=650u to=700u
+tran 0.1u 1.5m 0 0.2u
+meas tran vrec_low avg v(vrec) from=1.1m to=1.2m
+meas tran ishunt_low avg i(vsense) from=1.1m to=1.2m
+meas tran vrec_high avg v(vrec) from=1.4m to=1.5m
+meas tran ishunt_high avg i(vsense) from=1.4m to=1.5m
+meas tran vref avg v(xdut.vref) from=1.1m to=1.2m
 let rise = 1000*(vrec_high - vrec_low)
 echo "vref = $&vref"
 echo "ishunt_low = $&ishunt_low"

@@ -4,12 +4,12 @@
 .include ../cells/rivclamp.spice
 
 * rectifier bench model. A servo solves the field conductance for the target
-* and is frozen at 500 us; the field then falls to zero in 1 us at 520 us and
+* and is frozen at 900 us; the field then falls to zero in 1 us at 920 us and
 * a weak branch leaves 100 nA at 1.9 V.
 .param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       dc 100u
-Venable enable  0       pwl(0 0 1u 1 500u 1 501u 0)
+Venable enable  0       pwl(0 0 1u 1 900u 1 901u 0)
 Vfield  field   0       dc 1
 Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)*v(field)
 Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
@@ -26,9 +26,9 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 save v(vrec) v(xdut.vref) i(vsense)
 
 * V_Lim from the servo at 100 uA
-tran 0.1u 500u 0 0.2u
-meas tran vlim avg v(vrec) from=450u to=500u
-meas tran ishunt_lim avg i(vsense) from=450u to=500u
+tran 0.1u 900u 0 0.2u
+meas tran vlim avg v(vrec) from=850u to=900u
+meas tran ishunt_lim avg i(vsense) from=850u to=900u
 set vlim = "$&vlim"
 set ishunt_lim = "$&ishunt_lim"
 echo "vlim = $vlim"
@@ -38,12 +38,12 @@ echo "ishunt_lim = $ishunt_lim"
 * Field off after 2 mA: the shunt must let go before V_rec sags
 * ----------------------------------------------------------------------------
 alter Vtarget dc = 2m
-alter Vfield pwl = [ 0 1 520u 1 521u 0 ]
-tran 0.05u 800u 0 0.1u
-meas tran ishunt_start avg i(vsense) from=480u to=520u
-meas tran vmin min v(vrec) from=520u to=800u
-meas tran vref avg v(xdut.vref) from=780u to=800u
-meas tran ishunt_late max i(vsense) from=640u to=800u
+alter Vfield pwl = [ 0 1 920u 1 921u 0 ]
+tran 0.05u 1.2m 0 0.1u
+meas tran ishunt_start avg i(vsense) from=880u to=920u
+meas tran vmin min v(vrec) from=920u to=1.2m
+meas tran vref avg v(xdut.vref) from=1.18m to=1.2m
+meas tran ishunt_late max i(vsense) from=1.04m to=1.2m
 let undershoot = 1000*($vlim - vmin)
 echo "vref = $&vref"
 echo "ishunt_start = $&ishunt_start"

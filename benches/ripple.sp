@@ -4,11 +4,11 @@
 .include ../cells/rivclamp.spice
 
 * rectifier bench model: the servo solves the source conductance for 100 uA
-* and is frozen at 600 us, so the source is a fixed Thevenin from then on
+* and is frozen at 1 ms, so the source is a fixed Thevenin from then on
 .param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       pwl(0 0 1u 100u)
-Venable enable  0       pwl(0 1 600u 1 601u 0)
+Venable enable  0       pwl(0 1 1m 1 1.001m 0)
 Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
 Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
 Cservo  gsource 0       1
@@ -21,11 +21,11 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(xdut.vref) i(vsense)
-tran 0.1u 1.2m 0 0.2u
-meas tran vmax max v(vrec) from=1m to=1.2m
-meas tran vmin min v(vrec) from=1m to=1.2m
-meas tran ishunt avg i(vsense) from=1m to=1.2m
-meas tran vref avg v(xdut.vref) from=1m to=1.2m
+tran 0.1u 1.5m 0 0.2u
+meas tran vmax max v(vrec) from=1.3m to=1.5m
+meas tran vmin min v(vrec) from=1.3m to=1.5m
+meas tran ishunt avg i(vsense) from=1.3m to=1.5m
+meas tran vref avg v(xdut.vref) from=1.3m to=1.5m
 let vpp = 1000*(vmax - vmin)
 echo "vref = $&vref"
 echo "ishunt = $&ishunt"

@@ -4,25 +4,25 @@
 .include ../cells/rivclamp.spice
 
 * rectifier bench model. A servo solves the field conductance for the starting
-* current and is frozen at 500 us. A second field branch of conductance
-* gstep (uS) switches on in 1 us at 520 us and adds 200 uA at V_Lim. For the
+* current and is frozen at 900 us. A second field branch of conductance
+* gstep (uS) switches on in 1 us at 920 us and adds 200 uA at V_Lim. For the
 * start from zero excess the servo is idle, a 1.9 V holding source sets
-* V_rec below the limit until 480 us, and a weak branch leaves 100 nA.
+* V_rec below the limit until 880 us, and a weak branch leaves 100 nA.
 .param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       dc 0
-Venable enable  0       pwl(0 0 1u 1 500u 1 501u 0)
+Venable enable  0       pwl(0 0 1u 1 900u 1 901u 0)
 Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
 Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
 Cservo  gsource 0       1
 Rservo  gsource 0       1e12
 Vgstep  gstep   0       dc 0
-Vedge   edge    0       pwl(0 0 520u 0 521u 1)
+Vedge   edge    0       pwl(0 0 920u 0 921u 1)
 Bstep   voc     vrec    I = (v(voc) - v(vrec))*1e-6*v(gstep)*v(edge)
 Rweak   voc     vrec    {(vdd - 1.9)/100n}
 Vhold   hold    0       pwl(0 0 20u 1.9)
 Vholdon holdon  0       dc 0
-Bhold   hold    vrec    I = (v(hold) - v(vrec))*1m*v(holdon)*(time < 480u ? 1 : 0)
+Bhold   hold    vrec    I = (v(hold) - v(vrec))*1m*v(holdon)*(time < 880u ? 1 : 0)
 Cst     vrec    0       1n
 Vsense  vrec    vclamp  0
 
@@ -34,10 +34,10 @@ save v(vrec) v(voc) v(xdut.vref) i(vsense)
 
 * V_Lim from the servo at 100 uA
 alter Vtarget dc = 100u
-tran 0.1u 500u 0 0.2u
-meas tran vlim avg v(vrec) from=450u to=500u
-meas tran ishunt_lim avg i(vsense) from=450u to=500u
-meas tran vsource avg v(voc) from=450u to=500u
+tran 0.1u 900u 0 0.2u
+meas tran vlim avg v(vrec) from=850u to=900u
+meas tran ishunt_lim avg i(vsense) from=850u to=900u
+meas tran vsource avg v(voc) from=850u to=900u
 set vlim = "$&vlim"
 set vsource = "$&vsource"
 set ishunt_lim = "$&ishunt_lim"
@@ -57,12 +57,12 @@ foreach ifrom 0 10u
     alter Vholdon dc = 0
   end
   alter Vgstep dc = $gstep
-  tran 0.05u 800u 0 0.1u
-  meas tran ishunt_before avg i(vsense) from=500u to=520u
-  meas tran vbefore avg v(vrec) from=500u to=520u
-  meas tran vpeak max v(vrec) from=520u to=800u
-  meas tran vend avg v(vrec) from=780u to=800u
-  meas tran vref avg v(xdut.vref) from=780u to=800u
+  tran 0.05u 1.2m 0 0.1u
+  meas tran ishunt_before avg i(vsense) from=900u to=920u
+  meas tran vbefore avg v(vrec) from=900u to=920u
+  meas tran vpeak max v(vrec) from=920u to=1.2m
+  meas tran vend avg v(vrec) from=1.18m to=1.2m
+  meas tran vref avg v(xdut.vref) from=1.18m to=1.2m
   let overshoot = 1000*(vpeak - $vlim)
   echo "vref = $&vref"
   echo "ishunt_before = $&ishunt_before"

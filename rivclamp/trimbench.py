@@ -21,8 +21,8 @@ TOP_CELL = ROOT / "cells" / "rivclamp.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # the target ramps slowly over the limit once the macro has settled
-SWEEP_TARGET = "0 0 1u 50u 500u 50u 900u 200u"
-SWEEP_FROM = 500e-6
+SWEEP_TARGET = "0 0 1u 50u 1m 50u 1.4m 200u"
+SWEEP_FROM = 1.0e-3
 HOLD_TARGET = "0 0 1u 100u"
 
 
@@ -71,7 +71,7 @@ xdut vrec vclamp 0 {trim_connections(code)} rivclamp
 
 def sweep_body(raw_file):
     return f"""save v(vrec) v(xdut.vref) i(vsense)
-tran 0.1u 900u 0 0.2u
+tran 0.1u 1.4m 0 0.2u
 let vrec = v(vrec)
 let ishunt = i(vsense)
 let vref = v(xdut.vref)
@@ -82,10 +82,10 @@ wrdata {raw_file} vrec ishunt vref"""
 
 def hold_body():
     return """save v(vrec) v(xdut.vref) i(vsense)
-tran 0.1u 700u 0 0.2u
-meas tran vrec_hold avg v(vrec) from=600u to=700u
-meas tran ishunt_hold avg i(vsense) from=600u to=700u
-meas tran vref_hold avg v(xdut.vref) from=600u to=700u
+tran 0.1u 1m 0 0.2u
+meas tran vrec_hold avg v(vrec) from=0.9m to=1m
+meas tran ishunt_hold avg i(vsense) from=0.9m to=1m
+meas tran vref_hold avg v(xdut.vref) from=0.9m to=1m
 echo "point vrec = $&vrec_hold"
 echo "point ishunt = $&ishunt_hold"
 echo "point vref = $&vref_hold"

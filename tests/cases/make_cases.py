@@ -43,3 +43,8 @@ write("double_crossing_reversed.dat", ["vrec", "ishunt"], double[::-1])
 (HERE / "short_row.dat").write_text(BANNER + "vrec ishunt\n1.90 5.0e-05\n1.95\n2.00 2.0e-04\n")
 (HERE / "no_ishunt.dat").write_text(BANNER + "vrec current\n1.90 5.0e-05\n2.00 2.0e-04\n")
 (HERE / "empty.dat").write_text(BANNER)
+
+# a wrdata table of all vectors, as the loop bench writes it
+state = [(0.999e-3, 2.02351, 0.77370, 0.999e-3, -1.2e-4), (1.0e-3, 2.02356, 0.77371, 1.0e-3, -1.3e-4)]
+write("final_state.dat", ["time", "vrec", "xcore.vref", "time", "vsense#branch"], state)
+(HERE / "final_state_short.dat").write_text(BANNER + "time vrec vref\n1e-3 2.0\n")

@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# loopbench.py  loop gain at the shunt gate, Tian probe
+# ----------------------------------------------------------------------------
+"""Command bench for the stability rows.
+
+The macro has more than one DC state, so an operating point from scratch can
+land in the held or the collapsed one. Each point is therefore reached by a
+transient from power-up with a servo on the source conductance, and the final
+node voltages seed the operating point of the AC runs as nodesets. The
+operating point must agree with the transient before any figure is printed.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from rivclamp.trimbench import SPICEINIT, BenchError, simulate
+
+TARGETS = (10e-6, 100e-6, 2e-3)
+SETTLE = 1.0e-3
+VOLTAGE_TOLERANCE = 2e-3
+
+
+def node_voltages(path):
+    """Node voltages at the last time point of a wrdata table of all vectors.
+
+    The header names every vector; scale columns (time) and branch currents
+    (names with #) are left out. Lines starting with # are comments.
+    """
+    lines = [line.split() for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data rows")
+    header, last = lines[0], lines[-1]
+    if len(header) != len(last):
+        raise BenchError(f"{path}: {len(last)} values in the last row, {len(header)} names")
+    voltages = {}
+    for name, value in zip(header, last):
+        if name == "time" or "#" in name:
+            continue
+        voltages[name] = float(value)
+    if not voltages:
+        raise BenchError(f"{path}: no node voltages")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items()))
+
+
+def deck(source, body, nodesets=""):
+    return f"""* rivclamp loop bench
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {os.environ["SIGNOFF_NETLIST"]}
+
+* rectifier bench model
+{source}
+Cst     vrec    0       1n
+Vsense  vrec    vclamp  0
+
+* macro at code 8, built from its blocks with the probe between amplifier and
+* shunt so that the supply path through the second stage stays in the loop
+xcore  vrec vref vbp ready vsamp 0 0 0 vrec 0   rivclamp_core
+xamp   vrec vref vsamp vbp ready drive 0        rivclamp_amp
+Vprobe probe drive 0 ac 0
+Iprobe 0 probe 0 ac 0
+xshunt vclamp probe 0                           rivclamp_shunt
+
+{nodesets}
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def servo_source(target):
+    return f""".param kservo = {{1/(30u*(vdd - 2.0))}}
+Voc     voc     0       pwl(0 0 20u {{vdd}})
+Vtarget target  0       pwl(0 0 1u {target:g})
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {{kservo}}*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12"""
+
+
+def settle_body(state_file):
+    start = SETTLE - 20e-6
+    return f"""save all
+tran 0.1u {SETTLE:g} {start:g} 0.2u
+meas tran gsettled avg v(gsource) from={start:g} to={SETTLE:g}
+echo "point g = $&gsettled"
+set wr_vecnames
+set wr_singlescale
+wrdata {state_file} all"""
+
+
+AC_BODY = """save v(vrec) v(vref) v(probe) i(vsense) i(vprobe)
+op
+echo "point vrec = $&v(vrec)"
+echo "point vref = $&v(vref)"
+echo "point ishunt = $&i(vsense)"
+
+alter Vprobe acmag = 1
+alter Iprobe acmag = 0
+ac dec 40 10 100meg
+set voltage_run = "$curplot"
+alter Vprobe acmag = 0
+alter Iprobe acmag = 1
+ac dec 40 10 100meg
+set current_run = "$curplot"
+
+let iv = {$voltage_run}.i(vprobe)
+let ii = {$current_run}.i(vprobe)
+let vv = {$voltage_run}.v(probe)
+let vi = {$current_run}.v(probe)
+let gain = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+let phase_180 = phase + 180
+meas ac crossover when gain_db=0 fall=1
+meas ac phase_cross find phase when gain_db=0 fall=1
+meas ac gain_top find gain_db at=100meg
+let pm = 180 + phase_cross
+let gain_margin = -gain_top
+let f180 = 0
+let gain_180 = 0
+meas ac f180 when phase_180=0 fall=1
+meas ac gain_180 find gain_db when phase_180=0 fall=1
+if f180 gt crossover
+  let gain_margin = -gain_180
+end
+echo "point crossover = $&crossover"
+echo "point pm = $&pm"
+echo "point gain_margin = $&gain_margin"
+"""
+
+
+def points(log):
+    values = {}
+    for line in log.splitlines():
+        if line.startswith("point "):
+            name, _, number = line[len("point "):].partition(" = ")
+            values[name.strip()] = float(number)
+    return values
+
+
+def simulate_ac(directory, name, text):
+    """As simulate, but the two probe measures that may find no -180 degree
+    crossing are allowed to fail."""
+    deck_file = directory / f"{name}.sp"
+    deck_file.write_text(text)
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=directory,
+                            capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{deck_file}: ngspice exited {result.returncode}")
+    for line in log.splitlines():
+        if line.lower().startswith("error") and "f180" not in line and "gain_180" not in line:
+            raise BenchError(f"{deck_file}: {line}")
+    return log
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    for target in TARGETS:
+        label = f"{target * 1e6:g}ua"
+
+        # settled state from power-up, servo on the target current
+        state_file = directory / f"state_{label}.dat"
+        log = simulate(directory, f"settle_{label}", deck(servo_source(target), settle_body(state_file.name)))
+        conductance = points(log).get("g")
+        if not conductance or conductance <= 0:
+            raise BenchError(f"no source conductance settled for {label}")
+        state = node_voltages(state_file)
+
+        # operating point seeded from that state, then the two probe runs
+        source = f"Voc     voc     0       {{vdd}}\nRs      voc     vrec    {1 / conductance:.9g}"
+        values = points(simulate_ac(directory, f"loop_{label}", deck(source, AC_BODY, nodeset_lines(state))))
+        missing = {"vrec", "vref", "ishunt", "crossover", "pm", "gain_margin"} - set(values)
+        if missing:
+            raise BenchError(f"{label}: the probe run printed no {', '.join(sorted(missing))}")
+        for node in ("vrec", "vref"):
+            if abs(values[node] - state[node]) > VOLTAGE_TOLERANCE:
+                raise BenchError(f"{label}: the operating point has {node} = {values[node]:.4f} V, "
+                                 f"the settled transient {state[node]:.4f} V")
+        if abs(values["ishunt"] / target - 1) > 0.01:
+            raise BenchError(f"{label}: shunt current {values['ishunt']:.4g} A misses the target by more than 1 %")
+
+        print(f"vref = {values['vref']:.6f}")
+        print(f"ishunt = {values['ishunt']:.6g}")
+        print(f"crossover = {values['crossover']:.6g}")
+        print(f"pm = {values['pm']:.4f}")
+        print(f"gain_margin = {values['gain_margin']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
