@@ -3,12 +3,12 @@
 
 .include ../cells/rivclamp.spice
 
-* rectifier bench model: R_s for 2 mA of excess current at 2.0 V, plus a
-* weak source that holds V_rec at 0.9 V before the field arrives
-Voc    voc  0      pwl(0 0 20u 0 21u {vdd})
+* rectifier bench model: R_s for 2 mA of excess current at 2.0 V. A weak
+* field holds V_oc at vstart (0 V or 0.9 V) until 20 us, then the strong field
+* takes it to the corner's vdd in 1 us.
+Vstart vs   0      0
+Bvoc   voc  0      V = v(vs) + ({vdd} - v(vs)) * min(max((time - 20u)/1u, 0), 1)
 Rs     voc  vrec   {(vdd - 2.0)/2m}
-Vweak  weak 0      0
-Rweak  weak vrec   1meg
 Cst    vrec 0      1n
 Vsense vrec vclamp 0
 
@@ -22,7 +22,7 @@ save v(vrec) v(xdut.vref) i(vsense) v(xdut.ready)
 * Field from V_rec = 0 and from 0.9 V
 * ----------------------------------------------------------------------------
 foreach vstart 0 0.9
-  alter Vweak dc = $vstart
+  alter Vstart dc = $vstart
   tran 0.05u 320u 0 0.1u
   meas tran vrec_start find v(vrec) at=20u
   meas tran vpeak max v(vrec) from=20u to=320u

@@ -73,7 +73,12 @@ XMBH   boost  run    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=
 * --------------------------------------------------------------------------
 
 XMP2   GATE   x      VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 1 uA at 1.0 V
-XMNK   GATE   nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=50   L=1   as=14.5   ad=14.5   ps=100.58 pd=100.58  $ about 1 uA sink
+XMNK   GATE   nbias  sink   VSS    sky130_fd_pr__nfet_g5v0d10v5 W=50   L=1   as=14.5   ad=14.5   ps=100.58 pd=100.58  $ about 1 uA sink
+
+* The sink is cut during the hold. Under a strong field the reference starts
+* near 3 V and nbias overshoots to about 0.9 V, so MNK would take the coarse
+* clamp's current and V_rec would rise past 3 V.
+XMNS   sink   run    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ switch, mV drop at 1 uA
 XCC    x      zero   sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                          $ 1 pF
 XRZ    zero   GATE   VSS    sky130_fd_pr__res_high_po_0p35 L=40                                                  $ 41 kOhm near 1/gm2
 
@@ -165,11 +170,19 @@ XMHZ   zero   hold   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=10   L=0.5 as=
 * Coarse clamp
 * --------------------------------------------------------------------------
 
-* Two PMOS drops from VREC to GATE, enabled only while READY is low. They
-* work into R_z and MHZ, so GATE sits near 41 kOhm times their current.
-XMCS   coarse1 READY VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ switch
-XMCD1  coarse2 coarse2 coarse1 coarse1 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 as=2.9 ad=2.9  ps=20.58  pd=20.58   $ sets threshold
-XMCD2  GATE   GATE   coarse2 coarse2 sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 as=2.9    ad=2.9    ps=20.58  pd=20.58   $ sets threshold
+* Two PMOS drops from VREC to GATE, enabled while READY is low. They work
+* into R_z and MHZ, so GATE sits near 41 kOhm times their current.
+XMCS   coarse1 late   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ switch
+XMCD1  coarse2 coarse2 coarse1 coarse1 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 as=5.8  ad=5.8    ps=40.58  pd=40.58   $ 2.75 V at 1.3 mA excess, ff 70 C
+XMCD2  GATE   GATE   coarse2 coarse2 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 as=5.8    ad=5.8    ps=40.58  pd=40.58   $ matches MCD1
+
+* release delay
+* Node late follows READY up through one reference unit, so the clamp lets go
+* 0.2 to 2 us after the hold, once X has turned MP2 on. Releasing both
+* together let GATE fall by 0.3 V or more and V_rec jump by 0.17 V.
+XMLU   late1  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
+XMLP   late   readyb late1  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMLN   late   readyb VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
 
 * --------------------------------------------------------------------------
 * Reference filter
@@ -200,5 +213,7 @@ Cw_starve starve VSS  2f   $ estimated wire load
 Cw_stail  stail  VSS  2f   $ estimated wire load
 Cw_run    run    VSS  2f   $ estimated wire load
 Cw_hold   hold   VSS  2f   $ estimated wire load
+Cw_late   late   VSS  2f   $ estimated wire load
+Cw_sink   sink   VSS  2f   $ estimated wire load
 
 .ends rivclamp_amp
