@@ -21,7 +21,7 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(xdut.vref) i(vsense) v(gsource)
-tran 0.1u 1.5m 0 0.2u
+tran 0.1u 1.8m 0 0.2u
 
 * ----------------------------------------------------------------------------
 * Each point is printed only if the shunt current is within 1 % of its target
@@ -29,9 +29,9 @@ tran 0.1u 1.5m 0 0.2u
 meas tran vlim_avg avg v(vrec) from=1.1m to=1.2m
 meas tran ishunt_lim avg i(vsense) from=1.1m to=1.2m
 meas tran glim avg v(gsource) from=1.1m to=1.2m
-meas tran vrec_full avg v(vrec) from=1.4m to=1.5m
-meas tran ishunt_full avg i(vsense) from=1.4m to=1.5m
-meas tran gfull avg v(gsource) from=1.4m to=1.5m
+meas tran vrec_full avg v(vrec) from=1.7m to=1.8m
+meas tran ishunt_full avg i(vsense) from=1.7m to=1.8m
+meas tran gfull avg v(gsource) from=1.7m to=1.8m
 meas tran vref avg v(xdut.vref) from=1.1m to=1.2m
 let rsource_lim = 1/glim
 let rsource_full = 1/gfull

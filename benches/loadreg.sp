@@ -20,11 +20,11 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(xdut.vref) i(vsense)
-tran 0.1u 1.5m 0 0.2u
+tran 0.1u 1.8m 0 0.2u
 meas tran vrec_low avg v(vrec) from=1.1m to=1.2m
 meas tran ishunt_low avg i(vsense) from=1.1m to=1.2m
-meas tran vrec_high avg v(vrec) from=1.4m to=1.5m
-meas tran ishunt_high avg i(vsense) from=1.4m to=1.5m
+meas tran vrec_high avg v(vrec) from=1.7m to=1.8m
+meas tran ishunt_high avg i(vsense) from=1.7m to=1.8m
 meas tran vref avg v(xdut.vref) from=1.1m to=1.2m
 let rise = 1000*(vrec_high - vrec_low)
 echo "vref = $&vref"

@@ -82,10 +82,10 @@ wrdata {raw_file} vrec ishunt vref"""
 
 def hold_body():
     return """save v(vrec) v(xdut.vref) i(vsense)
-tran 0.1u 1m 0 0.2u
-meas tran vrec_hold avg v(vrec) from=0.9m to=1m
-meas tran ishunt_hold avg i(vsense) from=0.9m to=1m
-meas tran vref_hold avg v(xdut.vref) from=0.9m to=1m
+tran 0.1u 1.3m 0 0.2u
+meas tran vrec_hold avg v(vrec) from=1.2m to=1.3m
+meas tran ishunt_hold avg i(vsense) from=1.2m to=1.3m
+meas tran vref_hold avg v(xdut.vref) from=1.2m to=1.3m
 echo "point vrec = $&vrec_hold"
 echo "point ishunt = $&ishunt_hold"
 echo "point vref = $&vref_hold"
