@@ -55,8 +55,12 @@ The first review found the eleven faults in the table below.
      - Every device carries as, ad, ps and pd from its drawn geometry. The
        schematic and extracted V_D are compared before the reference is
        closed.
-     - V_D comparison run, recorded in the failure notes once the core is
-       drawn; vref_drift and vlim_trimmed on the extracted core
+     - A run of the reference alone at tt, 27 C, fed with 2.0 V through
+       1 kOhm (outside CI), gave V_D = 0.472 V and V_ref = 0.774 V with the
+       perimeters of the drawn finger, and V_D = 1.07 V with as and ad only,
+       where the reference left its operating point (V_ref = 1.42 V,
+       22 uA). The schematic against extracted comparison, and vref_drift
+       and vlim_trimmed on the extracted core, wait for the drawn core.
    * - 4
      - At ss_cold the sampler carries 1/32 to 1/50 of its typical current.
        Sized for 10 nA at typical, it settles in 0.2 to 0.9 ms, and a fixed

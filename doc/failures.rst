@@ -99,6 +99,11 @@ On the 20 us ramp to 2.2 V at tt the shunt drew 141 uA below 1.7 V (powerup
 bench). X is held at VREC while READY is low, so it ramps with V_rec and C_c
 couples about 0.1 uA into GATE, which the weak hold NMOS cannot sink.
 
+Fix: during the hold an NMOS grounds the C_c end of R_z, so the coupled
+current is sunk before it reaches GATE and GATE keeps a 41 kOhm pull-down.
+The same ramp then gave 0.37 uA at tt and 0.21 uA at ss, -20 C (powerup
+bench, single-corner runs of commit d653c66).
+
 3.3 Latch in a low state after READY
 ------------------------------------
 
@@ -108,3 +113,54 @@ V_rec collapses to 1.24 V and stays there with 4.5 mA in the shunt, X near 0
 and GATE near V_rec, because at 1.2 V the first stage, the turn-off path and
 the sink have no headroom. The same state appeared at tt in the surge bench
 (V_rec ends at 1.16 V) and at 55 and 70 C in the drift bench.
+
+Fix: the hold is asserted by a headroom sense as well as by READY low. A copy
+of the input stack on one reference unit raises a node when it can no longer
+carry half a unit, and the hold then lifts X and grounds GATE through R_z, so
+V_rec recovers and the amplifier restarts from the hold. The surge bench now
+ends in regulation at every corner (1.92 to 2.08 V after 300 us, signoff run
+of commit d653c66).
+
+3.4 Strong field before READY
+-----------------------------
+
+With the shunt held off until READY, a field of 5.0 V behind 1.5 kOhm took
+V_rec to 3.69 V at ff, 70 C, in the first surge bench, against 3.0 V in the
+project's own row. A coarse clamp of two diode-connected PMOS from VREC to
+GATE was enabled while READY was low, but the second-stage sink was already
+biased (nbias overshoots to about 0.9 V while V_rec is near 3 V) and took most
+of the clamp's current.
+
+Fix: the sink is switched off during the hold, and the two clamp PMOS are
+W = 20 um. Surge peaks are 2.93 V at tt, 2.59 V at ss, -20 C, and 2.78 V at
+ff, 70 C (surge bench, single-corner runs of commit d653c66).
+
+3.5 Step when the coarse clamp lets go
+--------------------------------------
+
+Releasing the coarse clamp together with the hold let GATE fall by 0.3 V or
+more before X turned the second stage on, and V_rec jumped by 0.17 V. The
+clamp is now released by a node that follows READY up through one reference
+unit, which lets go 0.2 to 2 us after the hold.
+
+4 Benches
+=========
+
+4.1 Surge from 0.9 V started from zero
+--------------------------------------
+
+The first surge bench held V_rec at 0.9 V through 1 MOhm while the field
+source, still at 0 V, hung on V_rec through R_s of 500 Ohm, so both cases
+started near 0 V (vrec_start of 3 mV and 0.4 mV). The weak field is now the
+source itself at 0.9 V until 20 us, and the second case starts at 0.90 V.
+
+4.2 Source servo short of 2 mA at ss, -20 C
+-------------------------------------------
+
+At ss, -20 C, V_rec settles over about 300 us after the step to 2 mA, and the
+servo, which follows it, was still 1.1 % over its target in the 1.4 to
+1.5 ms window (2.0225 mA), so the clamp and load-regulation benches printed
+no figure. Three of the 30 mismatch samples of the trim bench missed 100 uA by
+the same mechanism. The measuring windows were moved to 1.7 to 1.8 ms and to
+1.2 to 1.3 ms of the trim hold, and the clamp bench at ss, -20 C, then read
+2.0 mA within 1 % (V_rec = 1.951 V).
