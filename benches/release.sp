@@ -4,8 +4,10 @@
 .include ../cells/rivclamp.spice
 
 * rectifier bench model. A servo solves the field conductance for the target
-* and is frozen at 900 us; the field then falls to zero in 1 us at 920 us and
-* a weak branch leaves 100 nA at 1.9 V.
+* and is frozen at 900 us. The field then falls to zero in 1 us at 920 us,
+* and a weak branch leaves 1 uA at 1.9 V. That is more than the macro draws
+* near the limit at any corner (up to 0.7 uA at ff, 70 C), so V_rec comes back
+* to the limit and the dip is the shunt's own.
 .param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       dc 100u
@@ -15,7 +17,7 @@ Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)*v(field)
 Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
 Cservo  gsource 0       1
 Rservo  gsource 0       1e12
-Rweak   voc     vrec    {(vdd - 1.9)/100n}
+Rweak   voc     vrec    {(vdd - 1.9)/1u}
 Cst     vrec    0       1n
 Vsense  vrec    vclamp  0
 
@@ -43,7 +45,7 @@ tran 0.05u 1.2m 0 0.1u
 meas tran ishunt_start avg i(vsense) from=880u to=920u
 meas tran vmin min v(vrec) from=920u to=1.2m
 meas tran vref avg v(xdut.vref) from=1.18m to=1.2m
-meas tran ishunt_late max i(vsense) from=1.04m to=1.2m
+meas tran ishunt_late avg i(vsense) from=1.1m to=1.2m
 let undershoot = 1000*($vlim - vmin)
 echo "vref = $&vref"
 echo "ishunt_start = $&ishunt_start"

@@ -86,7 +86,7 @@ XRZ    zero   GATE   VSS    sky130_fd_pr__res_high_po_0p35 L=40                 
 * Idle clamp on X
 * --------------------------------------------------------------------------
 
-* MR copies MP2 at one unit, and MC lifts X one MD drop above rep2, so X
+* MR copies MP2 at one unit, and MC caps X one MD drop above rep2, so X
 * rests near the level where MP2 carries a few nA. MC is cut during the hold
 * so that it does not fight the pull-up on X.
 XMR    rep1   rep1   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ replica of MP2

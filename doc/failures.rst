@@ -143,6 +143,40 @@ more before X turned the second stage on, and V_rec jumped by 0.17 V. The
 clamp is now released by a node that follows READY up through one reference
 unit, which lets go 0.2 to 2 us after the hold.
 
+3.6 Shunt slow to let go when the excess ends
+---------------------------------------------
+
+When 2 mA of excess current ends in 1 us, V_rec falls 199 mV below V_Lim at
+tt, 271 mV at ss, -20 C, and 202 mV at ff, 70 C (release bench, single-corner
+runs of commit 078e790 with the bench of Section 4.3), against 100 mV in the
+project's own row. The fast turn-off trips only when VFB is about 33 mV below
+VREF, and about 0.2 uA charges its output, so GATE starts to fall at
+921.0 us, when V_rec is already at 1.85 V (tt). At ss, -20 C, C_c then drags
+X to 0.24 V as GATE is pulled down, the lift of X is cut once GATE is under
+0.5 V, and the second stage fights the pull-down for about 20 us.
+
+Three attempts on the amplifier were made in a separate run folder and none
+was kept:
+
+#. A 4:3 trip mirror, a 1.5 uA comparator tail and a strong lift of X. The
+   comparator also tripped on the 170 mV dip that follows READY, X stayed at
+   VREC, V_rec jumped by about 1 V and reset READY, and the macro cycled
+   between 1.8 and 2.95 V.
+#. A CMOS inverter on the lift so that it recovers at once. The dip was
+   83 mV at tt, but at ss, -20 C, the comparator ran out of headroom, the
+   pull-down gave 3 uA, the lift coupled 6 uA into GATE through C_c and
+   V_rec collapsed to 1.09 V.
+#. A full-swing pull-down held while the comparator trips, the idle clamp cut
+   during a trip and the comparator cut during the hold. The dip was 131 mV
+   at tt, 109 mV at ss, -20 C, and 310 mV at ff, 70 C, but at 10 uA X was
+   left at VREC after a trip and the loop ran as a relaxation oscillator, so
+   the loop bench found no operating point at 10 uA.
+
+The row stays on the pending list with 271 mV. The next step is to lift X
+after a trip only to the level at which the second stage carries the sink
+current, so that the loop resumes where it was, and to give the pull-down a
+minimum on-time.
+
 4 Benches
 =========
 
@@ -164,3 +198,13 @@ no figure. Three of the 30 mismatch samples of the trim bench missed 100 uA by
 the same mechanism. The measuring windows were moved to 1.7 to 1.8 ms and to
 1.2 to 1.3 ms of the trim hold, and the clamp bench at ss, -20 C, then read
 2.0 mA within 1 % (V_rec = 1.951 V).
+
+4.3 Release bench sagged on the macro's own current
+---------------------------------------------------
+
+The first release bench left a weak branch of 100 nA at 1.9 V once the field
+had gone, less than the macro draws near the limit (about 150 nA at tt and
+0.5 to 0.7 uA at ff, 70 C). V_rec then fell for the whole window, which added
+about 15 mV to the dip at tt and about 180 mV at ff, 70 C. The weak branch now
+gives 1 uA at 1.9 V, and V_rec returns to the limit.
+
