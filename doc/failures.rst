@@ -148,7 +148,7 @@ unit, which lets go 0.2 to 2 us after the hold.
 
 When 2 mA of excess current ends in 1 us, V_rec falls 199 mV below V_Lim at
 tt, 271 mV at ss, -20 C, and 202 mV at ff, 70 C (release bench, single-corner
-runs of commit 078e790 with the bench of Section 4.3), against 100 mV in the
+runs of commit a55eaf9), against 100 mV in the
 project's own row. The fast turn-off trips only when VFB is about 33 mV below
 VREF, and about 0.2 uA charges its output, so GATE starts to fall at
 921.0 us, when V_rec is already at 1.85 V (tt). At ss, -20 C, C_c then drags
