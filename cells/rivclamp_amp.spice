@@ -111,14 +111,19 @@ XMK4   x      VBP    keep3  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=
 * GATE is still high it also lifts X to the clamp level, which resets C_c.
 * The first-stage currents are far too small to do this within a
 * microsecond. At idle GATE is at VSS, so nothing here carries current.
+* The comparator trips about 35 mV of VFB below VREF, with a sigma of 5 mV
+* over mismatch. With W=1 L=1 loads the sigma was 11 mV and the lowest of 30
+* samples tripped 11 mV below VREF; a trip while the excess current persists
+* restarts the loop from the idle clamp, and in 5 of 30 trim samples that
+* became a relaxation cycle between 1.8 and 2.4 V.
 XMNE   enb    GATE   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ senses GATE over 0.5 V
 XMEP   enb    VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
 XMFT   ctail  enb    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=20  as=0.29   ad=0.29   ps=2.58   pd=2.58    $ about 0.5 uA
 XMFA   off    VFB    ctail  ctail  sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ low VSG for headroom
 XMFB   fd     VREF   ctail  ctail  sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ low VSG for headroom
-XMFN   fd     fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ comparator load
-XMFM1  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MFN
-XMFM2  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MFN
+XMFN   fd     fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ comparator load, 16 um2 for matching
+XMFM1  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MFN
+XMFM2  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MFN
 XMFR   off    nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ releases off once GATE is low
 XMGD   GATE   off    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ beats the kick through C_c
 XMEU   offb   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit

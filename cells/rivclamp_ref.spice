@@ -73,15 +73,52 @@ XNAO  ptat   mirror VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=4    L=4   as=1
 * Self-cascode PTAT stage
 * --------------------------------------------------------------------------
 
-* Self-cascode: 4 units in the bottom device against 1 in the top, 40 fingers
-* against 1, adds n V_T ln(160). Each device sits in its own isolated p-well
-* with body on source, so both see the same threshold.
-XPG   gate   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ self-cascode top, unit
+* Self-cascode: 8 units in the bottom against 2 in the top, and 22 top fingers
+* against two stacks of 4 fingers in series, add n V_T ln(176). The top fingers
+* share one isolated p-well tied to VREF, and both bottom stacks share one
+* tied to ptat.
+* The bottom is stacked to hold the top above V_GS = 0.2 V. With one bottom
+* finger against 40 top fingers the top fell to 0.13 V at ss, 70 C, where the
+* slope factor of the thick-oxide NMOS drops, and the stage lost a third of
+* its PTAT slope above 40 C.
+XPG1  gate   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ self-cascode top, unit
+XPG2  gate   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ self-cascode top, unit
 XPY1  VREF   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ injection, unit
 XPY2  VREF   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ injection, unit
 XPY3  VREF   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ injection, unit
-XNB   VREF   gate   ptat   ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ dense bottom, one finger
-XNT   gate   gate   VREF   VREF   sky130_fd_pr__nfet_g5v0d10v5 W=80   L=2   nf=40 as=12.3 ad=11.6 ps=131 pd=128 $ sparse top, 40 fingers
+XPY4  VREF   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ injection, unit
+XPY5  VREF   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ injection, unit
+XPY6  VREF   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=15  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ injection, unit
+XNB1  VREF   gate   stack1 ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ first bottom stack
+XNB2  stack1 gate   stack2 ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ first bottom stack
+XNB3  stack2 gate   stack3 ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ first bottom stack
+XNB4  stack3 gate   ptat   ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ first bottom stack
+XNB5  VREF   gate   stack5 ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ second bottom stack
+XNB6  stack5 gate   stack6 ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ second bottom stack
+XNB7  stack6 gate   stack7 ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ second bottom stack
+XNB8  stack7 gate   ptat   ptat   sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ second bottom stack
+XNT   gate   gate   VREF   VREF   sky130_fd_pr__nfet_g5v0d10v5 W=44   L=2   nf=22 as=7.0  ad=6.4  ps=75  pd=70  $ sparse top, 22 fingers, sets V_ref
+
+* ptat return
+* The bottom returns 8 units into ptat, where the load mirror takes only the
+* tail split. Eight halving copies sink the 4 units added to the stage, so
+* the pair keeps its 5 to 1 split.
+XNP1  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP2  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP3  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP4  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP5  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP6  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP7  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+XNP8  ptat   half   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  W=3    L=2   as=0.87   ad=0.87   ps=6.58   pd=6.58    $ halving unit copy
+
+* VREF hold capacitor
+* The amplifier kicks VREF by 20 to 30 fC when its hold is released and when
+* its turn-off comparator starts. Against its own 1 pF that was 1.5 to 2 %,
+* which the reference needed 30 us to recover at ss, -20 C. With 2 pF more
+* the kicks stay inside 1 %, and the doubled stage current keeps the node
+* settling as fast as before.
+XCV   VREF   VSS    sky130_fd_pr__cap_mim_m3_1 W=31 L=31                                                                $ 2 pF
 
 * --------------------------------------------------------------------------
 * Ready flag

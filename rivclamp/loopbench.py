@@ -18,7 +18,8 @@ from pathlib import Path
 from rivclamp.trimbench import SPICEINIT, BenchError, simulate
 
 TARGETS = (10e-6, 100e-6, 2e-3)
-SETTLE = 1.0e-3
+# at ss, -20 C, V_ref still moves by 0.1 % between 1.0 and 1.5 ms after power-up
+SETTLE = 1.6e-3
 VOLTAGE_TOLERANCE = 2e-3
 
 
