@@ -34,8 +34,7 @@ is a low-threshold nfet_01v8_lvt near 0.3 V. The self-cascode stage uses
 thick-oxide NMOS fingers in isolated p-wells (1 against 40) with three
 injection units. The block bench then gave 0.774 V and 84 ppm/C at tt, 181
 ppm/C at ss and 133 ppm/C at ff (DC temperature sweeps of the reference alone
-at 2.0 V). The ss figure is still over the limit and stands in the pending
-list.
+at 2.0 V). The ss figure was still over the limit (note 1.4).
 
 1.2 Flat level above the plan
 -----------------------------
@@ -52,6 +51,26 @@ READY rose 250 us after a 20 us ramp at tt and 850 us at ss, -20 C, because a
 200 fF capacitor is charged by about one mirror unit. The capacitor was cut to
 50 fF, and READY now rises at 76 us (tt), 207 us (ss, -20 C) and 43 us
 (ff, 70 C), with V_ref within 0.1 % of its final value at that moment.
+
+1.4 Drift and slow settling at ss, -20 C
+---------------------------------------
+
+In the full signoff run of commit d653c66 the reference drifted 193.3 ppm/C
+at ss, -20 C (limit 150), and V_ref took 222.8 us to settle within 1 %
+(limit 200). In the self-cascode stage one bottom finger worked against 40
+top fingers, and the top V_GS fell to 0.13 V at ss, 70 C, where the slope
+factor of the thick-oxide NMOS drops, so the stage lost a third of its PTAT
+slope above 40 C. The amplifier also kicks VREF by 20 to 30 fC when its hold
+is released and when its turn-off comparator starts, which was 1.5 to 2 % of
+V_ref on the 1 pF of VREF, and the reference needed about 30 us at ss, -20 C
+to recover.
+
+The bottom is now two stacks of four W=2 L=2 devices against 22 top fingers,
+which holds the top V_GS above 0.2 V. Two mirror units feed the top and six
+units are injected, with eight halving copies returning the added current, and
+2 pF of MIM capacitance sits on VREF. The full signoff run of commit 44ba3ee
+gave 61.9, 57.0 and 36.4 ppm/C (ss, -20 C, tt and ff, 70 C) and settling
+times of 106.1, 118.7 and 90.5 us.
 
 2 Sampler
 =========
@@ -172,10 +191,39 @@ was kept:
    left at VREC after a trip and the loop ran as a relaxation oscillator, so
    the loop bench found no operating point at 10 uA.
 
-The row stays on the pending list with 271 mV. The next step is to lift X
+The row stays on the pending list, at 539 mV at ss, -20 C, after note 3.7. The next step is to lift X
 after a trip only to the level at which the second stage carries the sink
 current, so that the loop resumes where it was, and to give the pull-down a
 minimum on-time.
+
+3.7 Relaxation cycle after a false turn-off under mismatch
+---------------------------------------------------------
+
+A full signoff run of the tree with the reference of note 1.4 and the first
+comparator loads (run before commit 44ba3ee, not committed on its own) found
+five of the 30 mismatch samples of the trim bench out. Two missed 100 uA by
+more than 1 % and three held V_Lim at 2.105 to 2.202 V. In sample 22 V_rec
+cycled between 1.8 and 2.4 V on the sweep at code 8. The fast turn-off comparator
+tripped on a dip of V_rec, pulled GATE down and lifted X to the idle clamp.
+X then needed about 10 us to come back through C_c, V_rec overshot by up to
+0.35 V, the boosted amplifier pulled it back below the trip point, and the
+cycle restarted. With the comparator disabled in a copy of the netlist, a
+sample that cycled held 100 uA at a steady V_rec.
+
+The W=1 L=1 load mirror of the comparator set most of its offset. A deck of
+the reference and amplifier alone, 30 seeds at tt, 27 C (run outside CI),
+put the trip 31 mV of VFB below VREF with a sigma of 10.8 mV and the lowest
+sample 11 mV below. The loads are now W=2 L=8, and the same deck gave 35 mV
+with a sigma of 4.7 mV and the lowest sample 24 mV below. In the full signoff
+run of commit 44ba3ee all 30 trim samples held, from 1.981 to 2.004 V.
+
+The margin is thin, because the cycle itself is still possible after any
+trip while the excess persists. With the same loads and the lift of X no
+longer gated by GATE, one of 30 samples cycled again (single-bench runs
+outside CI). The larger loads also slowed the turn-off, and in the full
+signoff run of commit 44ba3ee the release dip grew to 251, 539 and 290 mV
+(tt, ss, -20 C, and ff, 70 C), from 191, 313 and 193 mV in the run before.
+The release row and the cycle stand on the pending list.
 
 4 Benches
 =========
@@ -207,4 +255,25 @@ had gone, less than the macro draws near the limit (about 150 nA at tt and
 0.5 to 0.7 uA at ff, 70 C). V_rec then fell for the whole window, which added
 about 15 mV to the dip at tt and about 180 mV at ff, 70 C. The weak branch now
 gives 1 uA at 1.9 V, and V_rec returns to the limit.
+
+4.4 Loop bench read before V_ref settled at ss, -20 C
+-----------------------------------------------------
+
+With 2 pF on VREF, V_ref at ss, -20 C, still moved from 0.7466 to 0.7461 V
+between 0.8 and 1.5 ms after power-up, and at 10 uA the settled transient
+at 1.0 ms and the operating point disagreed on V_rec by 2.5 mV, over the
+bench's own 2 mV check, so the loop bench printed no margin there. The
+settling transient now runs to 1.6 ms, and the loop bench gave margins at
+every corner.
+
+4.5 Line regulation read before the reference started at 1.2 V
+--------------------------------------------------------------
+
+At ss, -20 C, the line-regulation bench read V_ref = 0.484 V with READY low
+at 450 to 500 us and printed 43 %/V. On a ramp to 1.2 V the reference alone
+reached 0.63 V at 400 us and 0.717 V at 1 ms, because the start-up current
+and the mirror units are weak at that supply and corner. The bench now holds
+1.2 V until 1.5 ms and reads V_ref from 1.45 ms, and the full signoff run of
+commit 44ba3ee gave 1.75 %/V there. The row is a stretch row and is still
+missed at every corner.
 

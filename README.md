@@ -1,0 +1,108 @@
+# rivclamp
+
+rivclamp is a trimmed nanoamp shunt limiter hard macro for the rectified
+supply V_rec of a passive UHF RFID tag, built on SKY130 (sky130A). When V_rec
+reaches the limit V_Lim, a g5v0d10v5 NMOS shunt sinks the rectifier's excess
+current, up to 2 mA, so that V_rec stays at 2.00 V. Below the limit the macro
+draws about 80 nA at typical. A 4-bit trim word sets the sampler ratio, and
+the code is picked from one measurement at 27 C.
+
+The reference is an all-MOS subthreshold design. A PMOS with gate, drain and
+source tied is forward-biased into its own n-well and gives a CTAT voltage
+V_D, two identical stacked NMOS halve it, and a differential PTAT stage and a
+self-cascode PTAT stage are added to V_D/2, after "A 2 V, 32.13 nA, Fully
+MOSFET Voltage Limiter for Low Power Applications" (Rayat and Dastanian),
+Section 2.1. A two-stage Miller amplifier compares a diode-stack sample of
+V_rec with V_ref and drives the shunt gate.
+
+## 1 Block diagram
+
+```
+ VREC ─────┬───────────────┬────────────────────┬─────────────────── VCLAMP
+           │               │                    │                       │
+     ┌─────┴─────┐  ┌──────┴──────┐     ┌───────┴───────┐        ┌──────┴──────┐
+     │ reference │  │   sampler   │     │ error amp     │  GATE  │    shunt    │
+     │      VREF ├──┼─────────────┼────►│ VREF      OUT ├───────►│  g5v0d10v5  │
+     │      VBP  ├──┼─────────────┼────►│ VBP           │        └──────┬──────┘
+     │     READY ├──┼─────────────┼────►│ READY         │               │
+     └─────┬─────┘  │       VSAMP ├────►│ VFB           │               │
+           │        │   TRIM[3:0] │     └───────┬───────┘               │
+ VSS ──────┴────────┴─────────────┴─────────────┴───────────────────────┘
+           └──── rivclamp_core ───┘
+```
+
+## 2 Pins
+
+The macro has the pins below. VREF, VBP, READY and VSAMP are internal nets.
+
+| Pin | Type | Description |
+|---|---|---|
+| VREC | supply | Rectified supply; sensed by the sampler and supplying every block |
+| VCLAMP | inout | Shunt drain, joined to VREC at the storage capacitor outside the macro |
+| VSS | ground | Ground of every block and of the shunt |
+| TRIM0 to TRIM3 | input | Static trim word, high is VREC, low is VSS; code 8 is the centre |
+
+## 3 Results
+
+Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
+resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
+capacitors), where the voltage is the open-circuit voltage of the rectifier
+bench model. The table below gives the figures of the full
+`signoff run signoff/rivclamp.toml` of commit 44ba3ee. Every figure comes
+from the schematic, because no layout is drawn yet. The two iq figures
+marked (a) come from `signoff sim signoff/rivclamp.toml quiescent` on the
+same tree, because the specification judges iq at typical alone.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| vlim_trimmed (-20, 27, 70 C) | 1.93 to 2.07 V | 1.991, 1.997, 1.984 V | 1.969, 1.980, 1.978 V | 2.002, 1.995, 1.976 V | met |
+| vlim_trimmed_mismatch (30 samples) | 1.97 to 2.03 V | 1.981 to 2.004 V | | | met |
+| vlim_spread_untrimmed (sigma) | none | 36.4 mV | | | reported |
+| clamp_tt | 1.90 to 2.10 V | 2.020 V | | | met |
+| clamp_full | 1.70 to 2.40 V | 2.020 V | 1.950 V | 2.076 V | met |
+| iq at V_rec = 1.5 V | 200 nA at tt | 82.7 nA | 15.8 nA (a) | 511 nA (a) | met at tt |
+| load_regulation, 10 uA to 2 mA | 100 mV | 0.12 mV | -3.46 mV | 0.15 mV | met |
+| limit_cycle at 100 uA | 20 mV | 0.00 mV | 0.02 mV | 0.00 mV | met |
+| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 77.6, 91.5, 87.8 | 89.5, 90.2, 78.3 | 57.4, 86.1, 87.9 | met |
+| gain_margin (10 uA, 100 uA, 2 mA) | 10 dB min | 87.5, 72.3, 53.4 | 92.9, 74.7, 56.6 | 77.5, 69.1, 49.7 | met |
+| powerup_shunt below 1.7 V | 5 uA | 0.37 uA | 0.21 uA | 0.68 uA | met |
+| vref_settle to 1 % | 200 us | 118.7 us | 106.1 us | 90.5 us | met |
+| vref_drift, -20 to 70 C | 150 ppm/C | 57.0 | 61.9 | 36.4 | met |
+| line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.75 | 1.75 | 2.03 | missed |
+| overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 695, 160 mV | 644, 144 mV | 610, 177 mV | missed |
+| model_vlim | 20 mV | no bench | | | pending |
+| slowramp_shunt (own) | 5 uA | 0.018 uA | 0.011 uA | 0.029 uA | met |
+| slowramp_vref (own) | 1 % | 0.003 % | 0.098 % | 0.004 % | met |
+| release_undershoot (own) | 100 mV | 251 mV | 539 mV | 290 mV | pending |
+| surge_peak (own; from 0 and from 0.9 V) | 3.0 V | 2.897, 2.898 V | 2.594, 2.594 V | 2.780, 2.781 V | met |
+| surge_recovery (own) | 1.90 to 2.10 V | 2.022, 2.022 V | 1.988, 1.976 V | 2.076, 2.076 V | met |
+
+Rows marked own belong to the project and are not locked. Everything not
+met, and every part of the specification not built yet, is listed in
+`signoff/pending`, which CI prints.
+
+## 4 Use
+
+The project needs ngspice 45, Python 3.11 with the packages of
+`requirements.txt`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. Only the last line `SIGNOFF PASS`
+of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
+
+```
+make typical    # whole macro at typical: V_Lim (clamp bench) and quiescent current
+make test       # unit tests, then signoff run on each configuration in signoff/
+```
+
+One bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold`.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one hand-written SPICE subcircuit per block; `rivclamp.spice` is the top level |
+| benches | plain ngspice decks, one per bench of the sign-off configuration |
+| rivclamp | trim routine and the two command benches (trim, loop) |
+| tests | unit tests; `tests/cases` holds the inputs they read, written by `make_cases.py` |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | plan review table and design failure notes |
