@@ -15,7 +15,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rivclamp.trimbench import SPICEINIT, BenchError, simulate
+from rivclamp.trimbench import BenchError, points, servo_source, simulate
 
 TARGETS = (10e-6, 100e-6, 2e-3)
 # at ss, -20 C, V_ref still moves by 0.1 % between 1.0 and 1.5 ms after power-up
@@ -77,16 +77,6 @@ xshunt vclamp probe 0                           rivclamp_shunt
 """
 
 
-def servo_source(target):
-    return f""".param kservo = {{1/(30u*(vdd - 2.0))}}
-Voc     voc     0       pwl(0 0 20u {{vdd}})
-Vtarget target  0       pwl(0 0 1u {target:g})
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
-Bservo  0       gsource I = {{kservo}}*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12"""
-
-
 def settle_body(state_file):
     start = SETTLE - 20e-6
     return f"""save all
@@ -139,33 +129,6 @@ echo "point gain_margin = $&gain_margin"
 """
 
 
-def points(log):
-    values = {}
-    for line in log.splitlines():
-        if line.startswith("point "):
-            name, _, number = line[len("point "):].partition(" = ")
-            values[name.strip()] = float(number)
-    return values
-
-
-def simulate_ac(directory, name, text):
-    """As simulate, but the two probe measures that may find no -180 degree
-    crossing are allowed to fail."""
-    deck_file = directory / f"{name}.sp"
-    deck_file.write_text(text)
-    (directory / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=directory,
-                            capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{deck_file}: ngspice exited {result.returncode}")
-    for line in log.splitlines():
-        if line.lower().startswith("error") and "f180" not in line and "gain_180" not in line:
-            raise BenchError(f"{deck_file}: {line}")
-    return log
-
-
 # ============================================================================
 # Bench
 # ============================================================================
@@ -177,7 +140,7 @@ def main():
 
         # settled state from power-up, servo on the target current
         state_file = directory / f"state_{label}.dat"
-        log = simulate(directory, f"settle_{label}", deck(servo_source(target), settle_body(state_file.name)))
+        log = simulate(directory, f"settle_{label}", deck(servo_source(f"0 0 1u {target:g}"), settle_body(state_file.name)))
         conductance = points(log).get("g")
         if not conductance or conductance <= 0:
             raise BenchError(f"no source conductance settled for {label}")
@@ -185,7 +148,10 @@ def main():
 
         # operating point seeded from that state, then the two probe runs
         source = f"Voc     voc     0       {{vdd}}\nRs      voc     vrec    {1 / conductance:.9g}"
-        values = points(simulate_ac(directory, f"loop_{label}", deck(source, AC_BODY, nodeset_lines(state))))
+        # the measures of the -180 degree crossing may find none
+        log = simulate(directory, f"loop_{label}", deck(source, AC_BODY, nodeset_lines(state)),
+                       may_fail=("f180", "gain_180"))
+        values = points(log)
         missing = {"vrec", "vref", "ishunt", "crossover", "pm", "gain_margin"} - set(values)
         if missing:
             raise BenchError(f"{label}: the probe run printed no {', '.join(sorted(missing))}")

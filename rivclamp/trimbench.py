@@ -41,6 +41,17 @@ def trim_connections(code):
     return " ".join("vrec" if code >> bit & 1 else "0" for bit in range(4))
 
 
+def servo_source(target):
+    """Rectifier source whose conductance a servo sets; target is a pwl list."""
+    return f""".param kservo = {{1/(30u*(vdd - 2.0))}}
+Voc     voc     0       pwl(0 0 20u {{vdd}})
+Vtarget target  0       pwl({target})
+Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
+Bservo  0       gsource I = {{kservo}}*(v(target) - i(vsense))
+Cservo  gsource 0       1
+Rservo  gsource 0       1e12"""
+
+
 def deck(code, target, body, at_27c):
     temperature = ".temp 27\n" if at_27c else ""
     return f"""* rivclamp trim bench, code {code}
@@ -50,13 +61,7 @@ def deck(code, target, body, at_27c):
 
 * rectifier bench model: V_oc behind a source conductance that a slow servo
 * (30 us) sets so that the shunt current follows the target
-.param kservo = {{1/(30u*(vdd - 2.0))}}
-Voc     voc     0       pwl(0 0 20u {{vdd}})
-Vtarget target  0       pwl({target})
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
-Bservo  0       gsource I = {{kservo}}*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12
+{servo_source(target)}
 Cst     vrec    0       1n
 Vsense  vrec    vclamp  0
 
@@ -92,8 +97,12 @@ echo "point vref = $&vref_hold"
 """
 
 
-def simulate(directory, name, text):
-    """Run one deck in the run folder and return its log."""
+def simulate(directory, name, text, may_fail=()):
+    """Run one deck in the run folder and return its log.
+
+    An error line fails the run unless it names one of the measures in
+    may_fail.
+    """
     deck_file = directory / f"{name}.sp"
     deck_file.write_text(text)
     (directory / ".spiceinit").write_text(SPICEINIT)
@@ -104,7 +113,7 @@ def simulate(directory, name, text):
     if result.returncode != 0:
         raise BenchError(f"{deck_file}: ngspice exited {result.returncode}")
     for line in log.splitlines():
-        if line.lower().startswith("error"):
+        if line.lower().startswith("error") and not any(measure in line for measure in may_fail):
             raise BenchError(f"{deck_file}: {line}")
     return log
 
@@ -121,12 +130,18 @@ def write_sweep(raw_file, sweep_file):
     Path(sweep_file).write_text(text)
 
 
-def point_values(log):
+def points(log):
+    """Figures echoed as "point NAME = VALUE"."""
     values = {}
     for line in log.splitlines():
         if line.startswith("point "):
             name, _, number = line[len("point "):].partition(" = ")
             values[name.strip()] = float(number)
+    return values
+
+
+def point_values(log):
+    values = points(log)
     if set(values) != {"vrec", "ishunt", "vref"}:
         raise BenchError(f"the held point printed {sorted(values)}")
     return values
