@@ -2,23 +2,19 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/rivclamp.spice
+.include rectifier.sp
 
 * rectifier bench model, servo on 100 uA of shunt current at each temperature
-.param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       pwl(0 0 1u 100u)
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
-Bservo  0       gsource I = {kservo}*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12
-Cst     vrec    0       1n
-Vsense  vrec    vclamp  0
+Vone    one     0       dc 1
+xsource voc vrec vclamp target one one rectifier
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(xdut.vref) i(vsense)
+save v(vrec) v(xdut.vref) i(v.xsource.vsense)
 set vref_low = 10
 set vref_high = 0
 foreach celsius -20 -5 10 25 40 55 70

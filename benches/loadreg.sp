@@ -2,29 +2,24 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/rivclamp.spice
+.include rectifier.sp
 
-* rectifier bench model: V_oc behind a source conductance that a slow servo
-* (30 us) sets so that the shunt current equals the target
-.param kservo = {1/(30u*(vdd - 2.0))}
+* rectifier bench model, servo on the shunt current
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       pwl(0 0 1u 10u 1.2m 10u 1.201m 2m)
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
-Bservo  0       gsource I = {kservo}*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12
-Cst     vrec    0       1n
-Vsense  vrec    vclamp  0
+Vone    one     0       dc 1
+xsource voc vrec vclamp target one one rectifier
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(xdut.vref) i(vsense)
+save v(vrec) v(xdut.vref) i(v.xsource.vsense)
 tran 0.1u 1.8m 0 0.2u
 meas tran vrec_low avg v(vrec) from=1.1m to=1.2m
-meas tran ishunt_low avg i(vsense) from=1.1m to=1.2m
+meas tran ishunt_low avg i(v.xsource.vsense) from=1.1m to=1.2m
 meas tran vrec_high avg v(vrec) from=1.7m to=1.8m
-meas tran ishunt_high avg i(vsense) from=1.7m to=1.8m
+meas tran ishunt_high avg i(v.xsource.vsense) from=1.7m to=1.8m
 meas tran vref avg v(xdut.vref) from=1.1m to=1.2m
 let rise = 1000*(vrec_high - vrec_low)
 echo "vref = $&vref"

@@ -2,35 +2,30 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/rivclamp.spice
+.include rectifier.sp
 
 * rectifier bench model. A servo solves the field conductance for the target
 * and is frozen at 900 us. The field then falls to zero in 1 us at 920 us,
 * and a weak branch leaves 1 uA at 1.9 V. That is more than the macro draws
 * near the limit at any corner (up to 0.7 uA at ff, 70 C), so V_rec comes back
 * to the limit and the dip is the shunt's own.
-.param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       dc 100u
 Venable enable  0       pwl(0 0 1u 1 900u 1 901u 0)
 Vfield  field   0       dc 1
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)*v(field)
-Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12
 Rweak   voc     vrec    {(vdd - 1.9)/1u}
-Cst     vrec    0       1n
-Vsense  vrec    vclamp  0
+xsource voc vrec vclamp target enable field rectifier
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(xdut.vref) i(vsense)
+save v(vrec) v(xdut.vref) i(v.xsource.vsense)
 
 * V_Lim from the servo at 100 uA
 tran 0.1u 900u 0 0.2u
 meas tran vlim avg v(vrec) from=850u to=900u
-meas tran ishunt_lim avg i(vsense) from=850u to=900u
+meas tran ishunt_lim avg i(v.xsource.vsense) from=850u to=900u
 set vlim = "$&vlim"
 set ishunt_lim = "$&ishunt_lim"
 echo "vlim = $vlim"
@@ -42,10 +37,10 @@ echo "ishunt_lim = $ishunt_lim"
 alter Vtarget dc = 2m
 alter Vfield pwl = [ 0 1 920u 1 921u 0 ]
 tran 0.05u 1.2m 0 0.1u
-meas tran ishunt_start avg i(vsense) from=880u to=920u
+meas tran ishunt_start avg i(v.xsource.vsense) from=880u to=920u
 meas tran vmin min v(vrec) from=920u to=1.2m
 meas tran vref avg v(xdut.vref) from=1.18m to=1.2m
-meas tran ishunt_late avg i(vsense) from=1.1m to=1.2m
+meas tran ishunt_late avg i(v.xsource.vsense) from=1.1m to=1.2m
 let undershoot = 1000*($vlim - vmin)
 echo "vref = $&vref"
 echo "ishunt_start = $&ishunt_start"

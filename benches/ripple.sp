@@ -2,29 +2,25 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/rivclamp.spice
+.include rectifier.sp
 
 * rectifier bench model: the servo solves the source conductance for 100 uA
 * and is frozen at 1 ms, so the source is a fixed Thevenin from then on
-.param kservo = {1/(30u*(vdd - 2.0))}
 Voc     voc     0       pwl(0 0 20u {vdd})
 Vtarget target  0       pwl(0 0 1u 100u)
 Venable enable  0       pwl(0 1 1m 1 1.001m 0)
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
-Bservo  0       gsource I = {kservo}*v(enable)*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12
-Cst     vrec    0       1n
-Vsense  vrec    vclamp  0
+Vone    one     0       dc 1
+xsource voc vrec vclamp target enable one rectifier
 
 * macro at code 8
 xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
-save v(vrec) v(xdut.vref) i(vsense)
+save v(vrec) v(xdut.vref) i(v.xsource.vsense)
 tran 0.1u 1.5m 0 0.2u
 meas tran vmax max v(vrec) from=1.3m to=1.5m
 meas tran vmin min v(vrec) from=1.3m to=1.5m
-meas tran ishunt avg i(vsense) from=1.3m to=1.5m
+meas tran ishunt avg i(v.xsource.vsense) from=1.3m to=1.5m
 meas tran vref avg v(xdut.vref) from=1.3m to=1.5m
 let vpp = 1000*(vmax - vmin)
 echo "vref = $&vref"

@@ -57,8 +57,6 @@ def deck(source, body, nodesets=""):
 
 * rectifier bench model
 {source}
-Cst     vrec    0       1n
-Vsense  vrec    vclamp  0
 
 * macro at code 8, built from its blocks with the probe between amplifier and
 * shunt so that the supply path through the second stage stays in the loop
@@ -81,7 +79,7 @@ def settle_body(state_file):
     start = SETTLE - 20e-6
     return f"""save all
 tran 0.1u {SETTLE:g} {start:g} 0.2u
-meas tran gsettled avg v(gsource) from={start:g} to={SETTLE:g}
+meas tran gsettled avg v(xsource.gsource) from={start:g} to={SETTLE:g}
 echo "point g = $&gsettled"
 set wr_vecnames
 set wr_singlescale
@@ -147,7 +145,8 @@ def main():
         state = node_voltages(state_file)
 
         # operating point seeded from that state, then the two probe runs
-        source = f"Voc     voc     0       {{vdd}}\nRs      voc     vrec    {1 / conductance:.9g}"
+        source = (f"Voc     voc     0       {{vdd}}\nRs      voc     vrec    {1 / conductance:.9g}\n"
+                  "Cst     vrec    0       1n\nVsense  vrec    vclamp  0")
         # the measures of the -180 degree crossing may find none
         log = simulate(directory, f"loop_{label}", deck(source, AC_BODY, nodeset_lines(state)),
                        may_fail=("f180", "gain_180"))

@@ -18,6 +18,7 @@ from rivclamp import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "cells" / "rivclamp.spice"
+RECTIFIER = ROOT / "benches" / "rectifier.sp"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # the target ramps slowly over the limit once the macro has settled
@@ -42,14 +43,12 @@ def trim_connections(code):
 
 
 def servo_source(target):
-    """Rectifier source whose conductance a servo sets; target is a pwl list."""
-    return f""".param kservo = {{1/(30u*(vdd - 2.0))}}
+    """Rectifier bench model with its servo on the shunt current; target is a pwl list."""
+    return f""".include {RECTIFIER}
 Voc     voc     0       pwl(0 0 20u {{vdd}})
 Vtarget target  0       pwl({target})
-Bsource voc     vrec    I = (v(voc) - v(vrec))*max(v(gsource), 0)
-Bservo  0       gsource I = {{kservo}}*(v(target) - i(vsense))
-Cservo  gsource 0       1
-Rservo  gsource 0       1e12"""
+Vone    one     0       dc 1
+xsource voc vrec vclamp target one one rectifier"""
 
 
 def deck(code, target, body, at_27c):
@@ -59,11 +58,8 @@ def deck(code, target, body, at_27c):
 {temperature}.include {os.environ["SIGNOFF_NETLIST"]}
 {top_level()}
 
-* rectifier bench model: V_oc behind a source conductance that a slow servo
-* (30 us) sets so that the shunt current follows the target
+* rectifier bench model, servo on the shunt current
 {servo_source(target)}
-Cst     vrec    0       1n
-Vsense  vrec    vclamp  0
 
 xdut vrec vclamp 0 {trim_connections(code)} rivclamp
 
@@ -75,10 +71,10 @@ xdut vrec vclamp 0 {trim_connections(code)} rivclamp
 
 
 def sweep_body(raw_file):
-    return f"""save v(vrec) v(xdut.vref) i(vsense)
+    return f"""save v(vrec) v(xdut.vref) i(v.xsource.vsense)
 tran 0.1u 1.4m 0 0.2u
 let vrec = v(vrec)
-let ishunt = i(vsense)
+let ishunt = i(v.xsource.vsense)
 let vref = v(xdut.vref)
 set wr_vecnames
 set wr_singlescale
@@ -86,10 +82,10 @@ wrdata {raw_file} vrec ishunt vref"""
 
 
 def hold_body():
-    return """save v(vrec) v(xdut.vref) i(vsense)
+    return """save v(vrec) v(xdut.vref) i(v.xsource.vsense)
 tran 0.1u 1.3m 0 0.2u
 meas tran vrec_hold avg v(vrec) from=1.2m to=1.3m
-meas tran ishunt_hold avg i(vsense) from=1.2m to=1.3m
+meas tran ishunt_hold avg i(v.xsource.vsense) from=1.2m to=1.3m
 meas tran vref_hold avg v(xdut.vref) from=1.2m to=1.3m
 echo "point vrec = $&vrec_hold"
 echo "point ishunt = $&ishunt_hold"

@@ -101,7 +101,7 @@ One bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold`.
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; `rivclamp.spice` is the top level |
-| benches | plain ngspice decks, one per bench of the sign-off configuration |
+| benches | plain ngspice decks, one per bench of the sign-off configuration, and `rectifier.sp`, the rectifier bench model with its current servo |
 | rivclamp | trim routine and the two command benches (trim, loop) |
 | tests | unit tests; `tests/cases` holds the inputs they read, written by `make_cases.py` |
 | signoff | sign-off configuration, the locked limits and the pending list |
