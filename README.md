@@ -48,10 +48,11 @@ Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
 resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
 capacitors), where the voltage is the open-circuit voltage of the rectifier
 bench model. The table below gives the figures of the full
-`signoff run signoff/rivclamp.toml` of commit 44ba3ee. Every figure comes
+`signoff run signoff/rivclamp.toml` of commit 410c80c. Every figure comes
 from the schematic, because no layout is drawn yet. The two iq figures
-marked (a) come from `signoff sim signoff/rivclamp.toml quiescent` on the
-same tree, because the specification judges iq at typical alone.
+marked (a) come from `signoff sim signoff/rivclamp.toml quiescent` on commit
+44ba3ee, whose quiescent deck and cells are unchanged since, because the
+specification judges iq at typical alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -62,12 +63,12 @@ same tree, because the specification judges iq at typical alone.
 | clamp_full | 1.70 to 2.40 V | 2.020 V | 1.950 V | 2.076 V | met |
 | iq at V_rec = 1.5 V | 200 nA at tt | 82.7 nA | 15.8 nA (a) | 511 nA (a) | met at tt |
 | load_regulation, 10 uA to 2 mA | 100 mV | 0.12 mV | -3.46 mV | 0.15 mV | met |
-| limit_cycle at 100 uA | 20 mV | 0.00 mV | 0.02 mV | 0.00 mV | met |
+| limit_cycle at 100 uA | 20 mV | 0.00 mV | 0.01 mV | 0.00 mV | met |
 | phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 77.6, 91.5, 87.8 | 89.5, 90.2, 78.3 | 57.4, 86.1, 87.9 | met |
 | gain_margin (10 uA, 100 uA, 2 mA) | 10 dB min | 87.5, 72.3, 53.4 | 92.9, 74.7, 56.6 | 77.5, 69.1, 49.7 | met |
 | powerup_shunt below 1.7 V | 5 uA | 0.37 uA | 0.21 uA | 0.68 uA | met |
 | vref_settle to 1 % | 200 us | 118.7 us | 106.1 us | 90.5 us | met |
-| vref_drift, -20 to 70 C | 150 ppm/C | 57.0 | 61.9 | 36.4 | met |
+| vref_drift, -20 to 70 C | 150 ppm/C | 57.2 | 62.0 | 36.4 | met |
 | line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.75 | 1.75 | 2.03 | missed |
 | overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 695, 160 mV | 644, 144 mV | 610, 177 mV | missed |
 | model_vlim | 20 mV | no bench | | | pending |
