@@ -6,7 +6,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cases typical bench test pytest signoff clean
+CROSSING_CORNERS := ss_cold_strong ff_hot_weak ss_hot ff_cold_strong \
+                    tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := powerup clamp loop surge
+
+.PHONY: all cases typical bench crossings test pytest signoff clean
 
 all: cases
 
@@ -22,6 +26,18 @@ typical:
 # one bench at one corner, for design work: make bench BENCH=loop CORNER=ss_cold
 bench:
 	signoff sim signoff/rivclamp.toml $(BENCH) --corner $(CORNER)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings:
+	mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "signoff sim crossings/crossings.toml $$bench --corner $$corner"; \
+			signoff sim crossings/crossings.toml $$bench --corner $$corner \
+				> build/crossings/$$bench.$$corner.log 2>&1; \
+			tail -n 3 build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
 
 test: pytest signoff
 

@@ -15,35 +15,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rivclamp.trimbench import BenchError, points, servo_source, simulate
+from rivclamp.ngspice import BenchError, node_voltages, points, servo_source, simulate
 
 TARGETS = (10e-6, 100e-6, 2e-3)
 # at ss, -20 C, V_ref still moves by 0.1 % between 1.0 and 1.5 ms after power-up
 SETTLE = 1.6e-3
 VOLTAGE_TOLERANCE = 2e-3
-
-
-def node_voltages(path):
-    """Node voltages at the last time point of a wrdata table of all vectors.
-
-    The header names every vector; scale columns (time) and branch currents
-    (names with #) are left out. Lines starting with # are comments.
-    """
-    lines = [line.split() for line in Path(path).read_text().splitlines()
-             if line.strip() and not line.startswith("#")]
-    if len(lines) < 2:
-        raise BenchError(f"{path}: no data rows")
-    header, last = lines[0], lines[-1]
-    if len(header) != len(last):
-        raise BenchError(f"{path}: {len(last)} values in the last row, {len(header)} names")
-    voltages = {}
-    for name, value in zip(header, last):
-        if name == "time" or "#" in name:
-            continue
-        voltages[name] = float(value)
-    if not voltages:
-        raise BenchError(f"{path}: no node voltages")
-    return voltages
 
 
 def nodeset_lines(voltages):

@@ -15,20 +15,15 @@ import sys
 from pathlib import Path
 
 from rivclamp import trim
+from rivclamp.ngspice import BenchError, points, servo_source, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "cells" / "rivclamp.spice"
-RECTIFIER = ROOT / "benches" / "rectifier.sp"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # the target ramps slowly over the limit once the macro has settled
 SWEEP_TARGET = "0 0 1u 50u 1m 50u 1.4m 200u"
 SWEEP_FROM = 1.0e-3
 HOLD_TARGET = "0 0 1u 100u"
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or gave no usable result."""
 
 
 def top_level():
@@ -40,15 +35,6 @@ def top_level():
 def trim_connections(code):
     """TRIM0 to TRIM3 nodes: high is VREC, low is VSS."""
     return " ".join("vrec" if code >> bit & 1 else "0" for bit in range(4))
-
-
-def servo_source(target):
-    """Rectifier bench model with its servo on the shunt current; target is a pwl list."""
-    return f""".include {RECTIFIER}
-Voc     voc     0       pwl(0 0 20u {{vdd}})
-Vtarget target  0       pwl({target})
-Vone    one     0       dc 1
-xsource voc vrec vclamp target one one rectifier"""
 
 
 def deck(code, target, body, at_27c):
@@ -93,27 +79,6 @@ echo "point vref = $&vref_hold"
 """
 
 
-def simulate(directory, name, text, may_fail=()):
-    """Run one deck in the run folder and return its log.
-
-    An error line fails the run unless it names one of the measures in
-    may_fail.
-    """
-    deck_file = directory / f"{name}.sp"
-    deck_file.write_text(text)
-    (directory / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=directory,
-                            capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{deck_file}: ngspice exited {result.returncode}")
-    for line in log.splitlines():
-        if line.lower().startswith("error") and not any(measure in line for measure in may_fail):
-            raise BenchError(f"{deck_file}: {line}")
-    return log
-
-
 def write_sweep(raw_file, sweep_file):
     """Keep the slow ramp of the run as the V_rec and shunt-current sweep."""
     columns = trim.read_sweep(raw_file)
@@ -124,16 +89,6 @@ def write_sweep(raw_file, sweep_file):
     text = "# V_rec and shunt current on the slow ramp of the trim bench\nvrec ishunt vref\n"
     text += "".join(f"{vrec:.9e} {ishunt:.9e} {vref:.9e}\n" for vrec, ishunt, vref in rows)
     Path(sweep_file).write_text(text)
-
-
-def points(log):
-    """Figures echoed as "point NAME = VALUE"."""
-    values = {}
-    for line in log.splitlines():
-        if line.startswith("point "):
-            name, _, number = line[len("point "):].partition(" = ")
-            values[name.strip()] = float(number)
-    return values
 
 
 def point_values(log):
