@@ -96,6 +96,22 @@ follow the code (0.3348, 0.3333 and 0.3322 at codes 0, 8 and 15 in the first
 cut). A fixed divider matches that ratio, and a switched one would add a
 creep of about 10 % of every step. The divider is fixed.
 
+2.3 Kit p-well diode with small units
+-------------------------------------
+
+The kit diode was tried again on the eight-unit stack, with p-wells of 80
+um2. At tt, 27 C, the operating point again fell into a false state, with
+22 uA through the stack and VSAMP at 4 mV while every diode carried 1 to 2 pA,
+so the solution broke Kirchhoff's current law. A single diode with its anode
+behind 1 MOhm did not finish in 60 s. The model card gives a series
+resistance of 0.9 nOhm (showmod), which is the likely cause, because it puts
+a conductance near 1e9 S into the matrix.
+
+Fix: each p-well junction is carried as a fixed capacitor from its node to
+VREC, computed from the card's area and edge terms (0.38 fF/um2 and 0.37
+fF/um at zero bias) at the node's reverse bias at V_Lim. The estimate is
+36 to 65 fF a node, and the lower arm of the divider is sized with it.
+
 3 Whole macro
 =============
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 TARGET_VOLTS = 2.00
-STEP_VOLTS = 0.020
+STEP_VOLTS = 0.025
 CENTRE_CODE = 8
 LOWEST_CODE = 0
 HIGHEST_CODE = 15

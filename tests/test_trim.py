@@ -19,9 +19,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_known_curve(name):
     vlim, code = trim.code_from_sweep(CASES / name)
 
-    # 100 uA at 1.940 V; 60 mV low is three steps of 20 mV up
+    # 100 uA at 1.940 V; 60 mV low rounds to two steps of 25 mV up
     assert vlim == pytest.approx(1.940, abs=0.5e-3)
-    assert code == 11
+    assert code == 10
 
 
 def test_known_curve_source_resistance():
@@ -50,11 +50,12 @@ def test_linear_interpolation_exact():
 
 @pytest.mark.parametrize("vlim, code", [
     (2.000, 8),
-    (1.940, 11),
-    (2.060, 5),
-    (1.9899, 9),
-    (1.9901, 8),
-    (2.0101, 7),
+    (1.940, 10),
+    (2.060, 6),
+    (1.9874, 9),
+    (1.9876, 8),
+    (2.0126, 7),
+    (1.825, 15),
     (1.800, 15),
     (1.700, 15),
     (2.200, 0),
@@ -66,10 +67,10 @@ def test_pick_code(vlim, code):
 
 def test_pick_code_step_and_sign():
     # a factor of 2 in the step or a swapped sign moves the code
-    assert trim.pick_code(1.940) == 11
-    assert trim.pick_code(1.940, step=2 * trim.STEP_VOLTS) == 10
-    assert trim.pick_code(1.940, step=trim.STEP_VOLTS / 2) == 14
-    assert trim.pick_code(1.940, step=-trim.STEP_VOLTS) == 5
+    assert trim.pick_code(1.940) == 10
+    assert trim.pick_code(1.940, step=2 * trim.STEP_VOLTS) == 9
+    assert trim.pick_code(1.940, step=trim.STEP_VOLTS / 2) == 13
+    assert trim.pick_code(1.940, step=-trim.STEP_VOLTS) == 6
 
 
 # ============================================================================
