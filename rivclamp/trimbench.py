@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "cells" / "rivclamp.spice"
 
 # the target ramps slowly over the limit once the macro has settled
-SWEEP_TARGET = "0 0 1u 50u 1m 50u 1.4m 200u"
+SWEEP_TARGET = "0 0 1u 80u 1m 80u 1.4m 120u"
 SWEEP_FROM = 1.0e-3
 HOLD_TARGET = "0 0 1u 100u"
 
