@@ -30,6 +30,20 @@ echo "ishunt_max = $&ishunt_max"
 echo "settle = $&settle"
 meas tran ready avg v(xdut.ready) from=380u to=400u
 echo "ready = $&ready"
+
+* V_ref at the first rise of READY through half of V_rec, once V_rec is past 1 V
+let live = vecmin(time + 1e3*(v(vrec) lt 1))
+let high = (v(xdut.ready) gt v(vrec)/2)*(time gt live)
+let tready = vecmin(time + 1e3*(1 - high))
+if tready lt 1
+  let vref_ready = vecmax(v(xdut.vref)*(time eq tready))
+  let ready_vref_error = 100*abs(vref_ready/vref_final - 1)
+  let ready_time = 1e6*tready
+  echo "ready_time = $&ready_time"
+  echo "ready_vref_error = $&ready_vref_error"
+else
+  echo "READY never rose through half of V_rec, so no ready_vref_error"
+end
 .endc
 
 .end

@@ -32,6 +32,20 @@ foreach vstart 0 0.9
   echo "vref = $&vref"
   echo "vrec_end = $&vend"
   echo "vrec_peak = $&vpeak"
+
+* V_ref at the first rise of READY through half of V_rec, once V_rec is past 1 V
+  let live = vecmin(time + 1e3*(v(vrec) lt 1))
+  let high = (v(xdut.ready) gt v(vrec)/2)*(time gt live)
+  let tready = vecmin(time + 1e3*(1 - high))
+  if tready lt 1
+    let vref_ready = vecmax(v(xdut.vref)*(time eq tready))
+    let ready_vref_error = 100*abs(vref_ready/vref - 1)
+    let ready_time = 1e6*tready
+    echo "ready_time = $&ready_time"
+    echo "ready_vref_error = $&ready_vref_error"
+  else
+    echo "READY never rose through half of V_rec, so no ready_vref_error"
+  end
 end
 .endc
 

@@ -72,6 +72,74 @@ units are injected, with eight halving copies returning the added current, and
 gave 61.9, 57.0 and 36.4 ppm/C (ss, -20 C, tt and ff, 70 C) and settling
 times of 106.1, 118.7 and 90.5 us.
 
+1.5 READY before V_ref had settled
+----------------------------------
+
+READY rose 56 us after the 20 us ramp at tt, when the loop current had
+settled, but V_ref was still far from its final value in other starts. The
+printed ready_vref_error at commit 7f08bab was 18.2 % in the slow ramp bench
+and 6.0 and 10.3 % in the surge bench from 0 and from 0.9 V (tt), and 12.4 to
+19.4 % in the slow ramp bench at the other corners. Three causes were found.
+
+* The comparator of a mirror unit against halving copies only tells that
+  the loop current has settled. VREF is charged by the stage currents
+  through 3 pF and then moves with ptat, which sits behind about 12 MOhm at
+  tt, so V_ref settled with a 40 us time constant at tt and over 100 us at
+  ss, -20 C, long after the comparator tripped.
+* Below about 1.1 V the stages pin VREF near V_rec. After the jump of the
+  surge bench from 0.9 V, VREF started near 1 V and had to come down through
+  ptat.
+* The coarse clamp holds V_rec near 2.9 V (tt) until READY, and the bare
+  mirror units raise V_ref by 13.6 mV/V there, about 1.5 % above its value
+  in regulation.
+
+Fix: READY is now set by a timer. It is charged by a strong-inversion
+current from the self-cascode gate node, which moves by under 30 % across
+the corners, plus a small share of a unit current. It restarts while the
+kick is low and while V_rec is below V_ref plus a PMOS threshold, which also
+keeps READY low in the pinned state. Of the 2 pF on VREF, 1.3 pF now goes to
+ptat, so the charge that VREF needs to follow ptat no longer passes through
+ptat's high impedance, and 0.75 pF stays at VSS against the amplifier's
+kicks. READY rises 184, 217 and 138 us after the 20 us ramp starts (tt,
+ss, -20 C, ff, 70 C), and ready_vref_error is at most 1.74 % over the
+powerup, slowramp and surge benches at the three corners (signoff sim runs
+of this change). The 1.5 % of line error at 2.9 V is included in the surge
+figures.
+
+Side effects, from the same runs: vref_drift at ss_cold reads 122.1 ppm/C
+in place of 62.0, because the drift bench reads V_ref 1 ms after power-up,
+before it has settled at ss, 55 and 70 C, and the later READY changes the
+value read there. Run for 3 ms, the earlier cell and this one give the same
+V_ref at 70 C (0.7428 and 0.7426 V). The release dip moved from 251, 539 and
+290 mV to 423, 525 and 241 mV (tt, ss, -20 C, ff, 70 C), because VREF has
+less capacitance to VSS against the turn-off comparator.
+
+1.6 READY reset by a fast rise of V_rec
+---------------------------------------
+
+With V_rec pushed from 1.5 V towards 2.5 V in 1 us (readyhold bench, tt,
+commit 7f08bab), READY was low for 46.1 us. Kick sat on its capacitor to
+VSS and was charged by one mirror unit, so it fell 1.1 V behind V_rec. The
+injectors turned on, V_ref rose by 6 % and the hold node pulled the READY
+comparator low until kick had caught up.
+
+Fix: while READY is high, a PMOS ties kick to VREC, so the injectors stay
+off and nothing can restart the timer except the headroom check. The
+readyhold bench now gives 0 us at tt, ss_cold and ff_hot. The first cut of
+this latch also held READY high in the operating point of the surge bench at
+0.9 V, where nothing discharged the timer. The timer is now discharged
+whenever the headroom check fails.
+
+1.7 Cascoded mirror units
+-------------------------
+
+A cascode of W=2 L=1 a unit, gated by VBP, on every group of mirror units
+cut the line sensitivity of V_ref from 13.6 to 0.7 mV/V (reference alone,
+tt, 2 to 3 V). It was not kept. It moved V_ref by -1 %, raised vref_drift at
+tt from 56 to 84 ppm/C, and in the drift bench at ss_cold it gave 198 ppm/C.
+A cascode on the diode feed alone still gave 186 ppm/C there (scratch decks
+of the drift bench, outside CI).
+
 2 Sampler
 =========
 
