@@ -203,17 +203,4 @@ XNK   kick          VSS           VSS           VSS           sky130_fd_pr__nfet
 XPS1  diode         kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=20   as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ injection under 1 uA at 2.2 V
 XPS2  bias          kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=20   as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ injection under 1 uA at 2.2 V
 
-* --------------------------------------------------------------------------
-* Wire loads
-* --------------------------------------------------------------------------
-
-Cw_diode  diode        VSS  2f   $ estimated wire load
-Cw_half   half         VSS  4f   $ estimated wire load
-Cw_ptat   ptat         VSS  3f   $ estimated wire load
-Cw_gate   gate         VSS  2f   $ estimated wire load
-Cw_vref   VREF         VSS  3f   $ estimated wire load
-Cw_timer  timer        VSS  3f   $ estimated wire load
-Cw_head   headroom     VSS  2f   $ estimated wire load
-Cw_flat   flat_mirror  VSS  2f   $ estimated wire load
-
 .ends rivclamp_ref

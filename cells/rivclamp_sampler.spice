@@ -247,7 +247,7 @@ XCT      VREC    VSAMP   sky130_fd_pr__cap_mim_m3_1  W=21   L=21    $ upper arm,
 XCB      VSS     VSAMP   sky130_fd_pr__cap_mim_m3_1  W=28.3 L=28.3  $ lower arm, ratio 0.377 with the junctions
 
 * ----------------------------------------------------------------------------
-* Estimated p-well junctions and wire loads
+* Estimated p-well junctions
 * ----------------------------------------------------------------------------
 * Each p-well meets the deep n-well at VREC with 0.38 fF/um2 and 0.37 fF/um of
 * edge, taken at its reverse bias at V_Lim. The kit diode model is not used
@@ -262,8 +262,5 @@ Cj_tap5   tap5   VREC  40f
 Cj_tap6   tap6   VREC  43f
 Cj_tap7   tap7   VREC  46f
 
-Cw_vsamp  VSAMP  VSS   5f    $ estimated wire load
-Cw_tap1   tap1   VSS   2f    $ estimated wire load
-Cw_tap2   tap2   VSS   2f    $ estimated wire load
 
 .ends rivclamp_sampler
