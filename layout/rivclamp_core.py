@@ -1,0 +1,519 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# rivclamp_core.py  drawn reference and trimmed sampler
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import *  # noqa: E402,F403
+
+
+# ============================================================================
+# Routing: met2 tracks, met1 drops, met3 spine
+# ============================================================================
+
+class Router:
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = {}
+        self.trunks = {}
+        self.order = []
+        self.lines = {}
+
+    def drop(self, net, x, y, box=None):
+        """via1 at (x, y) on a met2 track of net; box is a met1 pin reached by a met1 drop."""
+        if box is not None:
+            bx, by = centre(box)
+            if not (box.bottom <= y <= box.top):
+                wire(self.canvas, "met1", x, min(max(y, box.bottom + 0.13), box.top - 0.13), x, y)
+        via1(self.canvas, x, y)
+        self.extend(net, y, x)
+
+    def extend(self, net, y, x):
+        key = (net, round(y, 3))
+        low, high = self.tracks.get(key, (x, x))
+        self.tracks[key] = (min(low, x), max(high, x))
+
+    def vertical(self, net, x, y):
+        """via1 from a met2 track at y onto the met1 corridor line of net at x."""
+        self.drop(net, x, y)
+        low, high = self.lines.get((net, x), (y, y))
+        self.lines[(net, x)] = (min(low, y), max(high, y))
+
+    def trunk(self, net, x):
+        self.trunks[net] = [x, None, None]
+        self.order.append(net)
+
+    def to_trunk(self, net, y):
+        x = self.trunks[net][0]
+        self.extend(net, y, x)
+        via2(self.canvas, x, y)
+        low, high = self.trunks[net][1:]
+        self.trunks[net][1] = y if low is None else min(low, y)
+        self.trunks[net][2] = y if high is None else max(high, y)
+
+    def finish(self):
+        for (net, y), (low, high) in self.tracks.items():
+            if high > low:
+                wire(self.canvas, "met2", low, y, high, y)
+        for (net, x), (low, high) in self.lines.items():
+            if high > low:
+                wire(self.canvas, "met1", x, low, x, high)
+        for net, (x, low, high) in self.trunks.items():
+            if low is not None:
+                wire(self.canvas, "met3", x, low - 0.2, x, high + 0.2, width=0.4)
+
+
+def column_pins(part):
+    return part["strips"], part["bars"]
+
+
+# ============================================================================
+# Reference: 5 V PMOS mirror array
+# ============================================================================
+
+UNIT_W, UNIT_L = 2.0, 15.0
+
+# Each column holds two units that share the VREC source in the middle,
+# listed as (top drain, bottom drain); the masters sit in the middle.
+MIRROR_COLUMNS = [
+    ("sense", "starve"), ("diode", "gate"), ("VREF", "VREF"), ("tail", "VREF"),
+    ("tail", "tail"), ("VBP", "VBP"),
+    ("VBP", "VBP"), ("tail", "tail"),
+    ("tail", "VREF"), ("VREF", "VREF"), ("bias", "gate"), ("kick", None),
+]
+COLUMN_PITCH = 2.89
+
+# start-up injectors, W = 0.42 um and L = 20 um, gates on kick
+INJECTORS = ["diode", "bias", "hold"]
+
+
+def mirror_array(canvas, router, x0, y0):
+    """Columns of the 5 V units, dummies at both ends and n-tap columns."""
+    columns = [("dummy", "dummy")] + MIRROR_COLUMNS + [("dummy", "dummy")]
+    height = 2 * UNIT_L + 3 * SD
+    middle = y0 + UNIT_L + SD + SD / 2
+    taps, xs, x = [], [], x0
+    taps.append(x)
+    x += 0.29 + 0.3 + 0.55
+    for index, column in enumerate(columns):
+        xs.append(x)
+        x += COLUMN_PITCH
+        if index == len(columns) // 2 - 1:
+            taps.append(x - COLUMN_PITCH + 2.0 + ENDCAP + 0.3)
+            x = taps[-1] + 0.29 + 0.3 + 0.55
+    taps.append(xs[-1] + 2.0 + ENDCAP + 0.3)
+    injector_x = [taps[-1] + 0.29 + 0.3 + 0.55 + index * 1.31 for index in range(len(INJECTORS))]
+    right = injector_x[-1] + 0.42 + ENDCAP
+
+    for tx in taps:
+        pin = tap(canvas, "n", tx, y0, tx + 0.29, y0 + height, thick=True)
+        router.drop("VREC", tx + 0.145, middle)
+
+    top_tracks, bottom_tracks = {}, {}
+    for cx, (top, bottom) in zip(xs, columns):
+        t = at(cx + UNIT_W, y0, rotation=1)
+        if top == "dummy":
+            part = fet(canvas, t, "phv", UNIT_W, [(UNIT_L, "VREC")] * 2, ["VREC"] * 3)
+            canvas.box("met1", cx - 0.53, y0 + 0.03, cx + UNIT_W - 0.135, y0 + height - 0.03)
+            router.drop("VREC", cx + 1.0, middle)
+            continue
+        if bottom is None:
+            t = at(cx + UNIT_W, y0 + UNIT_L + SD, rotation=1)
+            part = fet(canvas, t, "phv", UNIT_W, [(UNIT_L, "VBP")], ["VREC", top])
+            strips = [None] + part["strips"]
+        else:
+            part = fet(canvas, t, "phv", UNIT_W, [(UNIT_L, "VBP")] * 2, [bottom, "VREC", top])
+            strips = part["strips"]
+        router.drop("VREC", cx + 1.0, middle)
+        bar = part["bars"][0][1]
+        top_tracks.setdefault("VBP", [])
+        bottom_tracks.setdefault("VBP", []).append((cx - 0.385, bar))
+        top_tracks.setdefault(top, []).append((cx + 1.0, strips[2]))
+        if bottom is not None:
+            bottom_tracks.setdefault(bottom, []).append((cx + 1.0, strips[0]))
+    for cx in xs[6:8]:
+        top_tracks["VBP"].append((cx - 0.385, None))
+    top_tracks["VREC"] = [(taps[-1] + 0.145, None)]
+    short = 20.0 + 2 * SD
+    for cx, drain in zip(injector_x, INJECTORS):
+        part = fet(canvas, at(cx + 0.42, y0 + height - short, rotation=1), "phv", 0.42, [(20.0, "kick")],
+                   ["VREC", drain])
+        router.drop("VREC", cx + 0.21, middle, part["strips"][0])
+        top_tracks.setdefault(drain, []).append((cx + 0.21, part["strips"][1]))
+        top_tracks.setdefault("kick", []).append((cx - 0.385, None))
+    return taps, xs, right, height, top_tracks, bottom_tracks
+
+
+def place_tracks(router, groups, y_first, step):
+    """One met2 track per net, from y_first in steps; returns {net: y}."""
+    levels = {}
+    for index, (net, pins) in enumerate(groups.items()):
+        y = y_first + index * step
+        levels[net] = y
+        for x, box in pins:
+            router.drop(net, x, y, box)
+    return levels
+
+
+# ============================================================================
+# Reference: differential PTAT pair and load mirrors on the substrate
+# ============================================================================
+
+def finger_tracks(router, part, levels, x_bar=None):
+    """Vias from each contacted strip to its net's track, and a drop from each bar."""
+    for box, net in zip(part["strips"], part["nets"]):
+        if box is not None and net in levels:
+            router.drop(net, (box.left + box.right) / 2, levels[net])
+    for (net, bar), gx in zip(part["bars"], part["bar_x"]):
+        if net in levels:
+            router.drop(net, gx, levels[net], bar)
+
+
+def row(canvas, x, y, kind, w, gates, strips, below=()):
+    part = fet(canvas, at(x, y), kind, w, gates, strips, below)
+    part["nets"] = strips
+    part["bar_x"] = []
+    position = x
+    runs = []
+    for index, (length, net) in enumerate(gates):
+        gx = position + SD
+        position = gx + length
+        if runs and runs[-1][0] == net:
+            runs[-1][1].append(gx + length / 2)
+        else:
+            runs.append((net, [gx + length / 2]))
+    part["bar_x"] = [centres[len(centres) // 2] for _, centres in runs]
+    return part
+
+
+def differential_pair(canvas, router, x0, y0):
+    """41 fingers of W = 8 um in their tail n-well, input finger in the middle."""
+    out = [(1.0, "ptat")] * 20
+    left = row(canvas, x0, y0, "phv", 8.0, [(1.0, "tail")] + out + [(1.0, "half")],
+               ["tail", "tail"] + ["ptat", "tail"] * 10 + ["mirror"])
+    x1 = x0 + left["length"] + 0.65
+    right = row(canvas, x1, y0, "phv", 8.0, out + [(1.0, "tail")],
+                ["tail"] + ["ptat", "tail"] * 10 + ["tail"])
+    levels = {"tail": y0 + 1.0, "ptat": y0 + 2.0, "mirror": y0 + 3.0, "half": y0 + 4.0}
+    for part in (left, right):
+        finger_tracks(router, part, levels)
+    x2 = x1 + right["length"]
+    well_tap = tap(canvas, "n", x0, y0 - 0.69, x2, y0 - 0.4, thick=True)
+    for box, net in zip(left["strips"] + right["strips"], left["nets"] + right["nets"]):
+        if net == "tail":
+            cx = (box.left + box.right) / 2
+            wire(canvas, "met1", cx, box.bottom + 0.13, cx, well_tap.top - 0.13)
+    nwell = (x0 - 0.33, y0 - 0.69 - 0.33, x2 + 0.33, y0 + 8.33)
+    canvas.box("nwell", *nwell)
+    canvas.box("hvi", *nwell)
+    return x2, levels
+
+
+def halving_copies(canvas, router, x0, y0, vss_tap):
+    """Sixteen W = 3 um copies of the halving unit and the load mirror."""
+    copies = row(canvas, x0, y0, "nlvt", 3.0, [(2.0, "half")] * 16,
+                 ["VSS", "sink", "VSS", "ptat"] * 4 + ["VSS"])
+    x1 = x0 + copies["length"] + 0.8
+    load = row(canvas, x1, y0, "nlvt", 4.0, [(4.0, "mirror")] * 2, ["mirror", "VSS", "ptat"])
+    x2 = x1 + load["length"] + 0.8
+    ready_copy = row(canvas, x2, y0, "nlvt", 4.5, [(2.0, "half")], ["sense_low", "VSS"])
+    levels = {"sink": y0 + 0.75, "ptat": y0 + 1.2, "diode": y0 + 1.65, "mirror": y0 + 2.1,
+              "half": y0 + 2.55, "sense_low": y0 + 3.0}
+    for part in (copies, load, ready_copy):
+        finger_tracks(router, part, levels)
+        for box, net in zip(part["strips"], part["nets"]):
+            if net == "VSS":
+                cx = (box.left + box.right) / 2
+                wire(canvas, "met1", cx, box.bottom + 0.13, cx, vss_tap.top - 0.13)
+    x3 = x2 + ready_copy["length"] + 1.2
+    diode = row(canvas, x3, y0 + 1.14, "p18", 1.0, [(0.5, "diode")], ["diode", "diode"])
+    left, right = diode["strips"]
+    canvas.box("met1", left.left, left.top - 0.2, right.right, diode["bars"][0][1].top)
+    router.drop("diode", (left.left + left.right) / 2, levels["diode"])
+    tap_x = x3 + diode["length"] + 0.4
+    well_tap = tap(canvas, "n", tap_x, y0 + 1.14, tap_x + 0.29, y0 + 2.14)
+    wire(canvas, "met1", tap_x + 0.145, well_tap.bottom + 0.13, tap_x + 0.145, vss_tap.top - 0.13)
+    canvas.box("nwell", x3 - 0.18, y0 + 0.96, tap_x + 0.29 + 0.18, y0 + 2.32)
+    return x3, levels
+
+
+# ============================================================================
+# Reference: self-cascode and halving pair in isolated p-wells
+# ============================================================================
+
+def self_cascode(canvas, router, x0, y0, corridor):
+    """Top fingers in a C-shaped p-well at VREF around the bottom stacks at ptat.
+
+    Returns the p-well openings. The nets leave on met2 to the corridor on the left.
+    """
+    width = 26.2
+    top = [(2.0, "gate")] * 11
+    top_strips = ["VREF", "gate"] * 6
+    rows = {}
+    tap_low = tap(canvas, "p", x0 + 0.36, y0 + 0.3, x0 + width - 0.36, y0 + 0.59, thick=True)
+    rows["low"] = row(canvas, x0 + 0.36, y0 + 0.96, "nhv", 2.0, top, top_strips)
+    ring_low, ring_high = y0 + 3.76, y0 + 9.1
+    stack = [(2.0, "gate")] * 8
+    stack_strips = ["ptat", None, None, None, "VREF", None, None, None, "ptat"]
+    stack_x = x0 + (width - fet_length(stack)) / 2
+    tap_inner = tap(canvas, "p", stack_x, y0 + 4.8, stack_x + fet_length(stack), y0 + 5.09, thick=True)
+    rows["stack"] = row(canvas, stack_x, y0 + 5.46, "nhv", 2.0, stack, stack_strips)
+    rows["high"] = row(canvas, x0 + 0.36, y0 + 9.5, "nhv", 2.0, top, top_strips)
+    tap_high = tap(canvas, "p", x0 + 0.36, y0 + 12.25, x0 + width - 0.36, y0 + 12.54, thick=True)
+
+    for name in ("low", "high", "stack"):
+        base = rows[name]["box"].bottom
+        levels = {"VREF": base + 0.5, "ptat": base + 0.5, "gate": base + 1.5}
+        if name == "stack":
+            levels["VREF"] = base + 1.0
+        finger_tracks(router, rows[name], levels)
+        for net, y in levels.items():
+            if net in rows[name]["nets"] or any(n == net for n, _ in rows[name]["bars"]):
+                router.vertical(net, corridor[net], y)
+    for box, net in ((tap_low, "VREF"), (tap_high, "VREF"), (tap_inner, "ptat")):
+        y = (box.bottom + box.top) / 2
+        router.drop(net, box.left + 0.3, y)
+        router.vertical(net, corridor[net], y)
+
+    inner = (stack_x - 0.4, y0 + 4.6, stack_x + fet_length(stack) + 0.4, y0 + 8.26)
+    outer = db.DPolygon(db.DBox(x0, y0, x0 + width, y0 + 12.67))
+    cut = db.DBox(x0 - 1, ring_low, inner[2] + 0.84, ring_high)
+    c_shape = db.Region(outer.to_itype(0.001)) - db.Region(cut.to_itype(0.001))
+    return [c_shape, db.Region(db.DBox(*inner).to_itype(0.001))], x0 + width
+
+
+def halving_pair(canvas, router, x0, y0):
+    """XNH1 and XNH2 side by side, each alone in its p-well, drawn alike."""
+    openings = []
+    pins = {}
+    for index, (drain, source) in enumerate((("diode", "half"), ("half", "VSS"))):
+        x = x0 + index * (3.3 + 1.0)
+        well_tap = tap(canvas, "p", x + 0.36, y0 + 0.13, x + 2.94, y0 + 0.42)
+        part = row(canvas, x + 0.36, y0 + 0.69, "nlvt", 3.0, [(2.0, drain)], [drain, source])
+        bx = (well_tap.left + well_tap.right) / 2
+        cx = (part["strips"][1].left + part["strips"][1].right) / 2
+        wire(canvas, "met1", cx, part["strips"][1].bottom + 0.13, cx, well_tap.top - 0.13)
+        levels = {"diode": y0 + 0.95, "half": y0 + 1.96, "VSS": y0 + 2.96}
+        finger_tracks(router, part, levels)
+        openings.append(db.Region(db.DBox(x, y0, x + 3.3, y0 + 4.54).to_itype(0.001)))
+    return openings, levels, x0 + 2 * 3.3 + 1.0
+
+
+# ============================================================================
+# Core
+# ============================================================================
+
+# ============================================================================
+# Reference: start-up and ready logic
+# ============================================================================
+
+# Rows from the top, each a list of (kind, W, gates, strips). Bars sit above
+# each row and drop to a channel above it; strips drop to a channel below.
+STARTUP_ROWS = [
+    [("phv", 1.0, [(1.0, "sense"), (1.0, "kick"), (1.0, "sense_n")],
+      ["starve", "sense_n", "VREC", "READY"])],
+    [("nhv", 4.0, [(1.0, "bias"), (1.0, "bias")], ["VBP", "sink", "VBP"]),
+     ("nhv", 4.0, [(1.0, "bias")], ["sense", "sense_low"])],
+    [("nhv", 1.0, [(4.0, "bias")], ["bias", "bias_low"]),
+     ("nhv", 1.0, [(1.0, "sense_n")], ["READY", "VSS"])],
+    [("nhv", 1.0, [(1.0, "hold"), (1.0, "hold")], ["sense", "VSS", "hold"]),
+     ("nhv", 0.42, [(4.0, "VSS")], ["kick", "VSS"])],
+    [("nhv", 0.42, [(4.0, "sense")], ["sense_n", "VSS"]),
+     ("nlvt", 1.0, [(4.0, "bias_low")], ["bias_low", "VSS"])],
+]
+STARTUP_NETS = ["sense", "kick", "sense_n", "starve", "READY", "VREC", "bias", "VBP", "sink",
+                "sense_low", "bias_low", "hold", "VSS"]
+TRACK = 0.5
+
+
+def startup(canvas, router, x0, x1, y_top):
+    """Rows of the start-up and ready devices under their met3 lines.
+
+    Returns the bottom, the VSS p-well opening and the low-voltage part of it.
+    """
+    lines = {net: x1 - 0.35 - 0.7 * index for index, net in enumerate(STARTUP_NETS)}
+    for net, x in lines.items():
+        router.trunk(net, x)
+    y = y_top
+    well_top = well_bottom = None
+    low_voltage = []
+    for number, devices in enumerate(STARTUP_ROWS):
+        nmos = devices[0][0] != "phv"
+        if nmos and well_top is None:
+            well_top = y
+            y -= 0.35
+            vss = tap(canvas, "p", x0, y - 0.29, x1, y, thick=True)
+            via1(canvas, lines["VSS"], y - 0.145)
+            router.to_trunk("VSS", y - 0.145)
+            y -= 0.29 + 0.2
+        gate_nets = []
+        for _, _, gates, _ in devices:
+            for _, net in gates:
+                if net not in gate_nets:
+                    gate_nets.append(net)
+        strip_nets = []
+        for _, _, _, strips in devices:
+            for net in strips:
+                if net is not None and net not in strip_nets:
+                    strip_nets.append(net)
+        gate_levels = {net: y - 0.3 - TRACK * index for index, net in enumerate(gate_nets)}
+        y -= 0.3 + TRACK * len(gate_nets)
+        height = max(w for _, w, _, _ in devices)
+        base = y - BAR_LOW - BAR - 0.1 - height
+        x = x0
+        for kind, w, gates, strips in devices:
+            if kind == "nlvt":
+                x += 0.4
+                low_voltage.append(db.DBox(x - 0.35, base - 0.45, x + fet_length(gates) + 0.35, base + w + 0.8))
+            part = row(canvas, x, base, kind, w, gates, strips)
+            for (net, bar), gx in zip(part["bars"], part["bar_x"]):
+                router.drop(net, gx, gate_levels[net], bar)
+            strip_levels = {net: base - ENDCAP - 0.4 - TRACK * index for index, net in enumerate(strip_nets)}
+            for box, net in zip(part["strips"], strips):
+                if box is not None:
+                    router.drop(net, (box.left + box.right) / 2, strip_levels[net], box)
+            x += fet_length(gates) + 1.0
+        for net, level in gate_levels.items():
+            router.to_trunk(net, level)
+        for net in strip_nets:
+            router.to_trunk(net, base - ENDCAP - 0.4 - TRACK * strip_nets.index(net))
+        y = base - ENDCAP - 0.4 - TRACK * len(strip_nets) + 0.1
+    vss = tap(canvas, "p", x0, y - 0.29, x1, y, thick=True)
+    via1(canvas, lines["VSS"], y - 0.145)
+    router.to_trunk("VSS", y - 0.145)
+    well_bottom = y - 0.29 - 0.13
+    opening = db.Region(db.DBox(x0 - 0.5, well_bottom, x1 + 0.5, well_top).to_itype(0.001))
+    low = db.Region()
+    for box in low_voltage:
+        low += db.Region(box.to_itype(0.001))
+    return well_bottom, opening, low, lines
+
+
+CORRIDOR = ["ptat", "VREF", "gate", "tail", "half", "diode", "mirror", "sink", "sense_low", "starve", "VSS",
+            "VREC"]
+
+
+# ============================================================================
+# MIM capacitors
+# ============================================================================
+
+def mim(canvas, x, y, size):
+    """capm of size x size on a met3 plate drawn by the caller, top plate contacts in met4."""
+    canvas.box("capm", x, y, x + size, y + size)
+    count = max(1, int((size - 0.6) / 1.0))
+    pitch = (size - 0.6) / count
+    for i in range(count):
+        for j in range(count):
+            cx, cy = x + 0.3 + pitch * (i + 0.5), y + 0.3 + pitch * (j + 0.5)
+            canvas.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+    return canvas.box("met4", x + 0.05, y + 0.05, x + size - 0.05, y + size - 0.05)
+
+
+def met3_pad(canvas, x, y):
+    canvas.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def build(path, cell="rivclamp_core"):
+    canvas = Canvas(cell)
+    router = Router(canvas)
+    corridor = {net: 0.2 + 0.45 * index for index, net in enumerate(CORRIDOR)}
+    x0 = corridor[CORRIDOR[-1]] + 0.5
+
+    # substrate band
+    pair_right, pair_levels = differential_pair(canvas, router, x0, 1.19)
+    vss_tap = tap(canvas, "p", x0, 10.0, pair_right, 10.29)
+    copies_right, copies_levels = halving_copies(canvas, router, x0, 10.56, vss_tap)
+    for levels in (pair_levels, copies_levels):
+        for net, y in levels.items():
+            if net in corridor:
+                router.vertical(net, corridor[net], y)
+    router.drop("VSS", x0 + 0.3, 10.145)
+    router.vertical("VSS", corridor["VSS"], 10.145)
+
+    # deep n-well band, 4.5 um above the diode's n-well
+    dnw = [x0, 17.4, None, None]
+    y_band = 18.43
+    openings, sc_right = self_cascode(canvas, router, x0 + 1.2, y_band, corridor)
+    halving_openings, halving_levels, halving_right = halving_pair(canvas, router, sc_right + 1.5, y_band)
+    openings += halving_openings
+    for net, y in halving_levels.items():
+        router.vertical(net, corridor[net], y)
+
+    # mirror array
+    y_array = y_band + 12.67 + 1.2
+    taps, xs, right, height, top_tracks, bottom_tracks = mirror_array(canvas, router, x0, y_array)
+    top_levels = place_tracks(router, top_tracks, y_array + height - 1.0, -0.5)
+    bottom_levels = place_tracks(router, bottom_tracks, y_array + 1.0, 0.5)
+    for levels in (top_levels, bottom_levels):
+        for net, y in levels.items():
+            if net in corridor:
+                router.vertical(net, corridor[net], y)
+
+    # start-up below the array's upper tracks, joined to them and to the corridor
+    crossing = min(top_levels.values()) - 0.5
+    for net in ("starve", "sink", "sense_low", "VSS"):
+        top_levels[net] = crossing
+        router.vertical(net, corridor[net], crossing)
+        crossing -= 0.5
+    startup_left = right + 0.8
+    startup_right = startup_left + 11.0
+    bottom, startup_opening, startup_low, lines = startup(canvas, router, startup_left, startup_right,
+                                                          crossing - 0.1)
+    openings.append(startup_opening)
+    for net, y in top_levels.items():
+        if net in lines:
+            router.to_trunk(net, y)
+    vrec_y = y_array + UNIT_L + SD + SD / 2
+
+    # VREF hold, READY delay and kick capacitors on one VSS plate over the array
+    plate = (x0 + 0.4, y_array - 0.2, x0 + 0.4 + 0.28 + 31.0 + 0.84 + 10.0, y_array - 0.2 + 31.28)
+    canvas.box("met3", *plate)
+    vref_top = mim(canvas, plate[0] + 0.14, plate[1] + 0.14, 31.0)
+    kick_top = mim(canvas, plate[2] - 10.14, plate[3] - 10.14, 10.0)
+    sense_top = mim(canvas, plate[2] - 10.14, plate[3] - 10.14 - 0.84 - 5.0, 5.0)
+    y = plate[1] + 20.0
+    canvas.box("met4", corridor["VREF"] - 0.25, y - 0.25, vref_top.left + 1.0, y + 0.25)
+    via3(canvas, corridor["VREF"], y)
+    met3_pad(canvas, corridor["VREF"], y)
+    via2(canvas, corridor["VREF"], y)
+    router.vertical("VREF", corridor["VREF"], y)
+    for top, net in ((kick_top, "kick"), (sense_top, "sense")):
+        y = (top.bottom + top.top) / 2
+        x = lines[net]
+        canvas.box("met4", top.right - 1.0, y - 0.25, x + 0.25, y + 0.25)
+        via3(canvas, x, y)
+    y = plate[1] + 5.0
+    canvas.box("met3", corridor["VSS"] - 0.25, y - 0.25, plate[0] + 0.5, y + 0.25)
+    via2(canvas, corridor["VSS"], y)
+    router.vertical("VSS", corridor["VSS"], y)
+
+    dnw[2] = startup_right + 1.6
+    dnw[3] = y_array + height + 0.1
+    canvas.box("dnwell", *dnw)
+    well = db.Region(db.DBox(dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, dnw[3] + 0.4).to_itype(0.001))
+    holes = db.Region()
+    for opening in openings:
+        holes += opening
+    canvas.top.shapes(canvas.index["nwell"]).insert(well - holes)
+    low_voltage = db.Region()
+    for opening in halving_openings:
+        low_voltage += opening
+    low_voltage += startup_low
+    canvas.top.shapes(canvas.index["hvi"]).insert(well - low_voltage)
+
+    # ports
+    canvas.label("met2", "VREC", x0 + 2.0, vrec_y)
+    canvas.label("met1", "VREF", corridor["VREF"], y_band + 1.46)
+    canvas.label("met2", "VBP", xs[6] - 0.385, bottom_levels["VBP"])
+    canvas.label("met3", "READY", lines["READY"], router.trunks["READY"][1])
+    canvas.label("met1", "VSS", x0 + 1.0, 10.145)
+
+    router.finish()
+    canvas.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/rivclamp_core.gds", *sys.argv[2:3])
