@@ -10,13 +10,20 @@ CROSSING_CORNERS := ss_cold_strong ff_hot_weak ss_hot ff_cold_strong \
                     tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := powerup clamp loop surge
 
-.PHONY: all cases typical bench crossings test pytest signoff clean
+.PHONY: all cases layout plot typical bench crossings test pytest signoff clean
 
-all: cases
+all: cases layout
 
 # generated test sweeps, written again from their script
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# drawn core, and its picture in doc/
+layout:
+	$(PYTHON) layout/rivclamp_core.py build/gds/rivclamp_core.gds
+
+plot: layout
+	$(PYTHON) layout/plot_core.py build/gds/rivclamp_core.gds doc/core_layout.png
 
 # whole macro at typical: V_Lim and quiescent current
 typical:
