@@ -361,3 +361,33 @@ and the mirror units are weak at that supply and corner. The bench now holds
 commit 44ba3ee gave 1.75 %/V there. The row is a stretch row and is still
 missed at every corner.
 
+
+5 Layout of the core
+====================
+
+5.1 Array tracks shorted to the start-up rows
+---------------------------------------------
+
+In the first drawn reference the met2 tracks of the mirror array ran on to
+the met3 lines of the start-up section through the rows of that section, and
+Magic's extraction joined bias with sense_n and VREC with hold, kick, sink and
+sense_low where two tracks shared a height. The start-up rows now begin below
+the array's upper tracks, the nets that cross from the corridor (starve, sink,
+sense_low and VSS) have tracks of their own in that upper band, and VREC
+reaches the start-up from the right n-tap column of the array.
+
+5.2 Bottom self-cascode stacks left open at the gate
+----------------------------------------------------
+
+The gate track of the bottom stacks was not taken to the corridor, because
+the corridor was only joined for nets found on a row's strips, and the
+stacks carry gate on their poly alone. LVS reported gate in two parts. Nets on
+a row's gate bars are now joined to the corridor as well.
+
+5.3 Reference diode against the deep n-well
+-------------------------------------------
+
+The diode's n-well at VSS must lie 2.0 um from the tail n-well, which is a
+5 V well, and 4.5 um from the deep n-well. Placed in the row of the halving
+copies it left no room under the first deep n-well edge, so the deep n-well
+and everything in it were raised by 1.6 um.

@@ -625,34 +625,34 @@ def startup(canvas, router, x0, x1, y_top):
 # Sampler
 # ============================================================================
 
-# Stack from VSS up. Each unit is UNIT_FINGERS fingers of UNIT_W by UNIT_L;
+# Stack from VSS up. Each unit is STACK_FINGERS fingers of STACK_W by STACK_L;
 # the trim units add TRIM_FINGERS[bit] = (W, count) behind a 5 V switch.
-UNIT_COUNT    = 6
-UNIT_W        = 2.0
-UNIT_L        = 2.0
-UNIT_FINGERS  = 2
-TRIM_UNITS    = [0, 1]           # stack position of trim bits 0, 1, ...
-TRIM_FINGERS  = [(2.0, 1), (2.0, 2)]
+STACK_UNITS    = 6
+STACK_W        = 2.0
+STACK_L        = 2.0
+STACK_FINGERS  = 2
+TRIM_UNITS    = [0, 1, 2, 3]     # stack position of trim bits 0, 1, ...
+TRIM_FINGERS  = [(2.0, 1), (2.0, 2), (2.0, 3), (2.0, 1)]
 SWITCH_W      = 1.0
 SWITCH_L      = 0.5
-VSAMP_BELOW   = 2                # units between VSS and VSAMP
+VSAMP_BELOW   = 4                # units between VSS and VSAMP
 CELL_GAP      = 0.84 + 0.04      # n-well between two p-wells
 
 
 def sampler_cell(canvas, router, x, y, bottom, top, trim=None, dummy=False):
     """One unit in its own p-well; returns (opening, right edge, first bottom strip x, top track y)."""
-    unit = [(UNIT_L, top)] * UNIT_FINGERS
-    strips = [bottom if index % 2 == 0 else top for index in range(UNIT_FINGERS + 1)]
+    unit = [(STACK_L, top)] * STACK_FINGERS
+    strips = [bottom if index % 2 == 0 else top for index in range(STACK_FINGERS + 1)]
     left = x + 0.34
     base = y + 0.69
-    main = row(canvas, left, base, "nlvt", UNIT_W, unit, strips)
+    main = row(canvas, left, base, "nlvt", STACK_W, unit, strips)
     right = left + main["length"]
     parts = [main]
-    levels = {top: base + UNIT_W / 2}
+    levels = {top: base + STACK_W / 2}
     if trim is not None:
         bit, (width, count) = trim
         finger = f"finger{bit}"
-        extra = row(canvas, right + 0.8, base, "nlvt", width, [(UNIT_L, top)] * count,
+        extra = row(canvas, right + 0.8, base, "nlvt", width, [(STACK_L, top)] * count,
                     [bottom if index % 2 == 0 else finger for index in range(count + 1)])
         right = right + 0.8 + extra["length"]
         parts.append(extra)
@@ -677,7 +677,7 @@ def sampler_cell(canvas, router, x, y, bottom, top, trim=None, dummy=False):
             elif net.startswith("TRIM"):
                 canvas.label("met1", net, gx, (bar.bottom + bar.top) / 2)
     width = right + 0.34 - x
-    height = 0.69 + max(UNIT_W, SWITCH_W) + BAR_LOW + BAR + 0.3
+    height = 0.69 + max(STACK_W, SWITCH_W) + BAR_LOW + BAR + 0.3
     opening = db.Region(db.DBox(x, y, x + width, y + height).to_itype(0.001))
     low = opening if trim is None else db.Region(db.DBox(x, y, hvi_left - 0.3, y + height).to_itype(0.001))
     return opening, low, x + width, levels[top]
@@ -686,11 +686,11 @@ def sampler_cell(canvas, router, x, y, bottom, top, trim=None, dummy=False):
 def sampler(canvas, router, x0, y0):
     """Dummy, units from VSS up, dummy, in a row of p-wells."""
     openings, low_voltage = [], []
-    nets = ["VSS"] + [f"tap{index}" for index in range(1, UNIT_COUNT)] + ["VREC"]
+    nets = ["VSS"] + [f"tap{index}" for index in range(1, STACK_UNITS)] + ["VREC"]
     nets[VSAMP_BELOW] = "VSAMP"
     x = x0
     cells = [("VSS", "VSS", None)]
-    for index in range(UNIT_COUNT):
+    for index in range(STACK_UNITS):
         trim = None
         if index in TRIM_UNITS:
             bit = TRIM_UNITS.index(index)
@@ -809,6 +809,55 @@ def build(path, cell="rivclamp_core"):
 
     dnw[2] = startup_right + 1.6
     dnw[3] = y_array + height + 0.1
+
+    if cell == "rivclamp_core":
+        # sampler on top of the array, its divider capacitors over the substrate band
+        y_sampler = dnw[3] + 1.0
+        cells, cells_low, sampler_right = sampler(canvas, router, x0 + 1.2, y_sampler)
+        openings += cells
+        low_cells = cells_low
+        dnw[3] = max(opening.bbox().top for opening in cells) * 0.001 + 1.1
+        vss_y = min(y for net, y in router.tracks if net == "VSS" and y > y_sampler)
+        router.vertical("VSS", corridor["VSS"], vss_y)
+
+        bottom_plate = (x0 + 0.4, 0.4, x0 + 0.4 + 27.08, 0.4 + 27.08)
+        canvas.box("met3", *bottom_plate)
+        vsamp_top = mim(canvas, bottom_plate[0] + 0.14, bottom_plate[1] + 0.14, 26.8)
+        y = 5.0
+        canvas.box("met3", corridor["VSS"] - 0.25, y - 0.25, bottom_plate[0] + 0.5, y + 0.25)
+        via2(canvas, corridor["VSS"], y)
+        router.vertical("VSS", corridor["VSS"], y)
+        top_plate = (bottom_plate[2] + 1.2, 0.4, bottom_plate[2] + 1.2 + 22.08, 0.4 + 21.48)
+        canvas.box("met3", *top_plate)
+        vrec_top = mim(canvas, top_plate[0] + 0.74, top_plate[1] + 0.14, 21.2)
+        y = 10.0
+        via3(canvas, top_plate[0] + 0.3, y)
+        canvas.box("met4", vsamp_top.right - 1.0, y - 0.25, top_plate[0] + 0.5, y + 0.25)
+
+        # VSAMP up the left edge, VREC up the right on the start-up's VREC line
+        strap = -0.1
+        y = 14.0
+        canvas.box("met4", strap - 0.2, y - 0.25, vsamp_top.left + 1.0, y + 0.25)
+        vsamp_y = [y for net, y in router.tracks if net == "VSAMP"][0]
+        canvas.box("met4", strap - 0.2, y - 0.25, strap + 0.2, vsamp_y + 0.25)
+        via3(canvas, strap, vsamp_y)
+        met3_pad(canvas, strap, vsamp_y)
+        via2(canvas, strap, vsamp_y)
+        router.extend("VSAMP", vsamp_y, strap)
+        x = lines["VREC"]
+        y = 10.0
+        vrec_y_top = [y for net, y in router.tracks if net == "VREC" and y > y_sampler][0]
+        canvas.box("met4", vrec_top.right - 1.0, y - 0.25, x + 0.2, y + 0.25)
+        canvas.box("met4", x - 0.2, y - 0.25, x + 0.2, vrec_y_top + 0.25)
+        via3(canvas, x, router.trunks["VREC"][1])
+        via3(canvas, x, vrec_y_top)
+        met3_pad(canvas, x, vrec_y_top)
+        via2(canvas, x, vrec_y_top)
+        router.extend("VREC", vrec_y_top, x)
+        canvas.label("met2", "VSAMP", strap, vsamp_y)
+        low_voltage_extra = cells_low
+    else:
+        low_voltage_extra = []
     canvas.box("dnwell", *dnw)
     well = db.Region(db.DBox(dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, dnw[3] + 0.4).to_itype(0.001))
     holes = db.Region()
@@ -819,6 +868,8 @@ def build(path, cell="rivclamp_core"):
     for opening in halving_openings:
         low_voltage += opening
     low_voltage += startup_low
+    for opening in low_voltage_extra:
+        low_voltage += opening
     canvas.top.shapes(canvas.index["hvi"]).insert(well - low_voltage)
 
     # ports
