@@ -313,58 +313,69 @@ MIRROR_COLUMNS = [
     ("VBP", "VBP"), ("tail", "tail"),
     ("tail", "VREF"), ("VREF", "VREF"), ("bias", "gate"), ("kick", None),
 ]
-COLUMN_PITCH = 2.89
 
 # start-up injectors, W = 0.42 um and L = 20 um, gates on kick
 INJECTORS = ["diode", "bias", "hold"]
 
 
 def mirror_array(canvas, router, x0, y0):
-    """Columns of the 5 V units, dummies at both ends and n-tap columns."""
+    """Columns of the 5 V units, dummies at both ends and n-tap columns.
+
+    Odd columns are mirrored, so that each pair of columns shares one gate bar
+    and the other neighbours face each other with their poly end caps.
+    """
     columns = [("dummy", "dummy")] + MIRROR_COLUMNS + [("dummy", "dummy")]
     height = 2 * UNIT_L + 3 * SD
     middle = y0 + UNIT_L + SD + SD / 2
-    taps, xs, x = [], [], x0
-    taps.append(x)
-    x += 0.29 + 0.3 + 0.55
-    for index, column in enumerate(columns):
-        xs.append(x)
-        x += COLUMN_PITCH
-        if index == len(columns) // 2 - 1:
-            taps.append(x - COLUMN_PITCH + 2.0 + ENDCAP + 0.3)
-            x = taps[-1] + 0.29 + 0.3 + 0.55
-    taps.append(xs[-1] + 2.0 + ENDCAP + 0.3)
+    facing = ENDCAP + 0.21 + ENDCAP
+    shared = BAR_LOW + BAR + BAR_LOW
+    taps, xs = [x0], [x0 + 0.29 + 0.3 + BAR_LOW + BAR]
+    for index in range(1, len(columns)):
+        if index == len(columns) // 2:
+            taps.append(xs[-1] + UNIT_W + ENDCAP + 0.3)
+            xs.append(taps[-1] + 0.29 + 0.3 + ENDCAP)
+        else:
+            xs.append(xs[-1] + UNIT_W + (facing if index % 2 else shared))
+    taps.append(xs[-1] + UNIT_W + BAR_LOW + BAR + 0.3)
     injector_x = [taps[-1] + 0.29 + 0.3 + 0.55 + index * 1.31 for index in range(len(INJECTORS))]
     right = injector_x[-1] + 0.42 + ENDCAP
 
     for tx in taps:
-        pin = tap(canvas, "n", tx, y0, tx + 0.29, y0 + height, thick=True)
+        tap(canvas, "n", tx, y0, tx + 0.29, y0 + height, thick=True)
         router.drop("VREC", tx + 0.145, middle)
 
-    top_tracks, bottom_tracks = {}, {}
-    for cx, (top, bottom) in zip(xs, columns):
-        t = at(cx + UNIT_W, y0, rotation=1)
+    top_tracks, bottom_tracks = {"VBP": []}, {}
+    for index, (cx, (top, bottom)) in enumerate(zip(xs, columns)):
+        mirrored = index % 2 == 1
+        bar_x = cx + UNIT_W + 0.385 if mirrored else cx - 0.385
+
+        def place(y):
+            return at(cx, y, rotation=1, mirror=True) if mirrored else at(cx + UNIT_W, y, rotation=1)
+
         if top == "dummy":
-            part = fet(canvas, t, "phv", UNIT_W, [(UNIT_L, "VREC")] * 2, ["VREC"] * 3)
-            canvas.box("met1", cx - 0.53, y0 + 0.03, cx + UNIT_W - 0.135, y0 + height - 0.03)
+            fet(canvas, place(y0), "phv", UNIT_W, [(UNIT_L, "VREC")] * 2, ["VREC"] * 3)
+            if mirrored:
+                canvas.box("met1", cx + 0.135, y0 + 0.03, cx + UNIT_W + 0.53, y0 + height - 0.03)
+            else:
+                canvas.box("met1", cx - 0.53, y0 + 0.03, cx + UNIT_W - 0.135, y0 + height - 0.03)
             router.drop("VREC", cx + 1.0, middle)
             continue
         if bottom is None:
-            t = at(cx + UNIT_W, y0 + UNIT_L + SD, rotation=1)
-            part = fet(canvas, t, "phv", UNIT_W, [(UNIT_L, "VBP")], ["VREC", top])
+            part = fet(canvas, place(y0 + UNIT_L + SD), "phv", UNIT_W, [(UNIT_L, "VBP")], ["VREC", top])
             strips = [None] + part["strips"]
         else:
-            part = fet(canvas, t, "phv", UNIT_W, [(UNIT_L, "VBP")] * 2, [bottom, "VREC", top])
+            part = fet(canvas, place(y0), "phv", UNIT_W, [(UNIT_L, "VBP")] * 2, [bottom, "VREC", top])
             strips = part["strips"]
         router.drop("VREC", cx + 1.0, middle)
-        bar = part["bars"][0][1]
-        top_tracks.setdefault("VBP", [])
-        bottom_tracks.setdefault("VBP", []).append((cx - 0.385, bar))
+        bottom_tracks.setdefault("VBP", []).append((bar_x, part["bars"][0][1]))
+        if top == "VBP":
+            top_tracks["VBP"].append((bar_x, None))
         top_tracks.setdefault(top, []).append((cx + 1.0, strips[2]))
         if bottom is not None:
             bottom_tracks.setdefault(bottom, []).append((cx + 1.0, strips[0]))
-    for cx in xs[6:8]:
-        top_tracks["VBP"].append((cx - 0.385, None))
+    for index in range(1, len(columns), 2):
+        if index != len(columns) // 2:
+            canvas.box("psdm", xs[index - 1] + UNIT_W, y0 - IMPLANT, xs[index], y0 + height + IMPLANT)
     top_tracks["VREC"] = [(taps[-1] + 0.145, None)]
     short = 20.0 + 2 * SD
     for cx, drain in zip(injector_x, INJECTORS):
@@ -709,8 +720,7 @@ def sampler(canvas, router, x0, y0):
     return openings, low_voltage, x - CELL_GAP
 
 
-CORRIDOR = ["ptat", "VREF", "gate", "tail", "half", "diode", "mirror", "sink", "sense_low", "starve", "VSS",
-            "VREC"]
+CORRIDOR = ["ptat", "VREF", "gate", "tail", "half", "diode", "sink", "sense_low", "starve", "VSS"]
 
 
 # ============================================================================
@@ -747,6 +757,8 @@ def build(path, cell="rivclamp_core"):
         for net, y in levels.items():
             if net in corridor:
                 router.vertical(net, corridor[net], y)
+    router.vertical("mirror", pair_right + 0.5, pair_levels["mirror"])
+    router.vertical("mirror", pair_right + 0.5, copies_levels["mirror"])
     router.drop("VSS", x0 + 0.3, 10.145)
     router.vertical("VSS", corridor["VSS"], 10.145)
 
