@@ -564,7 +564,7 @@ STARTUP_ROWS = [
     [("nhv", 0.42, [(4.0, "sense")], ["sense_n", "VSS"]),
      ("nlvt", 1.0, [(4.0, "bias_low")], ["bias_low", "VSS"])],
 ]
-STARTUP_NETS = ["sense", "kick", "sense_n", "starve", "READY", "VREC", "bias", "VBP", "sink",
+STARTUP_NETS = ["VREC", "sense", "kick", "sense_n", "starve", "READY", "bias", "VBP", "sink",
                 "sense_low", "bias_low", "hold", "VSS"]
 TRACK = 0.5
 
@@ -694,12 +694,23 @@ def sampler_cell(canvas, router, x, y, bottom, top, trim=None, dummy=False):
     return opening, low, x + width, levels[top]
 
 
-def sampler(canvas, router, x0, y0):
-    """Dummy, units from VSS up, dummy, in a row of p-wells."""
+def cell_width(trim):
+    width = 0.34 + fet_length([(STACK_L, None)] * STACK_FINGERS) + 0.34
+    if trim is not None:
+        _, (_, count) = trim
+        width += 0.8 + fet_length([(STACK_L, None)] * count) + 0.9 + fet_length([(SWITCH_L, None)])
+    return width
+
+
+def sampler(canvas, router, x0, y0, x_limit):
+    """Dummy, units from VSS up, dummy, as a row of p-wells folded to fit before x_limit.
+
+    A fold joins the last cell of a row to the tap of the first cell above it
+    through a met2 track in the n-well between the rows.
+    """
     openings, low_voltage = [], []
     nets = ["VSS"] + [f"tap{index}" for index in range(1, STACK_UNITS)] + ["VREC"]
     nets[VSAMP_BELOW] = "VSAMP"
-    x = x0
     cells = [("VSS", "VSS", None)]
     for index in range(STACK_UNITS):
         trim = None
@@ -708,16 +719,28 @@ def sampler(canvas, router, x0, y0):
             trim = (bit, TRIM_FINGERS[bit])
         cells.append((nets[index], nets[index + 1], trim))
     cells.append(("VREC", "VREC", None))
-    previous = None
+    height = 0.69 + max(STACK_W, SWITCH_W) + BAR_LOW + BAR + 0.3
+    x, y, previous, x_max = x0, y0, None, x0
     for bottom, top, trim in cells:
-        opening, low, right, top_y = sampler_cell(canvas, router, x, y0, bottom, top, trim)
+        fold = x + cell_width(trim) > x_limit
+        if fold:
+            gap_y = y + height + 0.8
+            link_x = x - CELL_GAP + 0.6
+            router.drop(bottom, link_x, previous[1])
+            router.lines[(bottom, link_x)] = (previous[1], gap_y)
+            router.drop(bottom, link_x, gap_y)
+            router.drop(bottom, x0 + 0.6, gap_y)
+            x, y = x0, y + height + 1.6
+            router.lines[(bottom, x0 + 0.6)] = (gap_y, y + 0.275)
+        opening, low, right, top_y = sampler_cell(canvas, router, x, y, bottom, top, trim)
         openings.append(opening)
         low_voltage.append(low)
-        if previous is not None and previous[0] == bottom:
+        if previous is not None and previous[0] == bottom and not fold:
             router.drop(bottom, x + 0.34 + SD / 2, previous[1])
         previous = (top, top_y)
         x = right + CELL_GAP
-    return openings, low_voltage, x - CELL_GAP
+        x_max = max(x_max, right)
+    return openings, low_voltage, x_max
 
 
 CORRIDOR = ["ptat", "VREF", "gate", "tail", "half", "diode", "sink", "sense_low", "starve", "VSS"]
@@ -812,7 +835,7 @@ def build(path, cell="rivclamp_core"):
     for top, net in ((kick_top, "kick"), (sense_top, "sense")):
         y = (top.bottom + top.top) / 2
         x = lines[net]
-        canvas.box("met4", top.right - 1.0, y - 0.25, x + 0.25, y + 0.25)
+        canvas.box("met4", top.right - 1.0, y - 0.19, x + 0.19, y + 0.19)
         via3(canvas, x, y)
     y = plate[1] + 5.0
     canvas.box("met3", corridor["VSS"] - 0.25, y - 0.25, plate[0] + 0.5, y + 0.25)
@@ -825,23 +848,23 @@ def build(path, cell="rivclamp_core"):
     if cell == "rivclamp_core":
         # sampler on top of the array, its divider capacitors over the substrate band
         y_sampler = dnw[3] + 1.0
-        cells, cells_low, sampler_right = sampler(canvas, router, x0 + 1.2, y_sampler)
+        cells, cells_low, sampler_right = sampler(canvas, router, x0 + 1.2, y_sampler, dnw[2] - 1.1)
         openings += cells
         low_cells = cells_low
         dnw[3] = max(opening.bbox().top for opening in cells) * 0.001 + 1.1
         vss_y = min(y for net, y in router.tracks if net == "VSS" and y > y_sampler)
         router.vertical("VSS", corridor["VSS"], vss_y)
 
-        bottom_plate = (x0 + 0.4, 0.4, x0 + 0.4 + 27.08, 0.4 + 27.08)
+        bottom_plate = (1.0, 0.4, 1.0 + 27.08, 0.4 + 27.08)
         canvas.box("met3", *bottom_plate)
         vsamp_top = mim(canvas, bottom_plate[0] + 0.14, bottom_plate[1] + 0.14, 26.8)
-        y = 5.0
-        canvas.box("met3", corridor["VSS"] - 0.25, y - 0.25, bottom_plate[0] + 0.5, y + 0.25)
+        y = bottom_plate[3] + 0.42
+        canvas.box("met3", corridor["VSS"] - 0.25, bottom_plate[3] - 0.1, corridor["VSS"] + 0.25, y + 0.25)
         via2(canvas, corridor["VSS"], y)
         router.vertical("VSS", corridor["VSS"], y)
-        top_plate = (bottom_plate[2] + 1.2, 0.4, bottom_plate[2] + 1.2 + 22.08, 0.4 + 21.48)
+        top_plate = (bottom_plate[2] + 1.2, 0.4, bottom_plate[2] + 1.2 + 22.48, 0.4 + 21.48)
         canvas.box("met3", *top_plate)
-        vrec_top = mim(canvas, top_plate[0] + 0.74, top_plate[1] + 0.14, 21.2)
+        vrec_top = mim(canvas, top_plate[0] + 1.14, top_plate[1] + 0.14, 21.2)
         y = 10.0
         via3(canvas, top_plate[0] + 0.3, y)
         canvas.box("met4", vsamp_top.right - 1.0, y - 0.25, top_plate[0] + 0.5, y + 0.25)
