@@ -391,3 +391,18 @@ The diode's n-well at VSS must lie 2.0 um from the tail n-well, which is a
 5 V well, and 4.5 um from the deep n-well. Placed in the row of the halving
 copies it left no room under the first deep n-well edge, so the deep n-well
 and everything in it were raised by 1.6 um.
+
+5.4 Reference diode junction counted one and a half times
+---------------------------------------------------------
+
+Magic extracts the reference diode, whose source and drain are one net, with
+as = 0.58 um2 and ps = 5.16 um on its source and ad = 0.29 um2 and pd = 2.58 um
+on its drain, so the junction of one strip is counted twice. The drawn diode
+has two strips of 0.29 um by 1 um, as the schematic states. The same fault of
+Magic's per-terminal accounting for a device with source and drain tied is
+reported as issue 237 of Magic's repository. With the extracted netlist
+V_ref at tt came out 22 mV under the schematic (0.750 V against 0.772 V) and
+the drift 115 ppm/C against 54 ppm/C (coredrift on a provisional sampler).
+Setting the diode's as and ps in the extracted netlist back to the drawn
+0.29 um2 and 2.58 um gave 0.773 V, within 1 mV of the schematic, so the rest
+of the extraction agrees. The layout is left as drawn.
