@@ -648,6 +648,8 @@ SWITCH_W      = 1.0
 SWITCH_L      = 0.5
 VSAMP_BELOW   = 4                # units between VSS and VSAMP
 CELL_GAP      = 0.84 + 0.04      # n-well between two p-wells
+DIVIDER_HIGH  = 21.2             # XCT, VREC to VSAMP, square side
+DIVIDER_LOW   = 26.8             # XCB, VSAMP to VSS
 
 
 def sampler_cell(canvas, router, x, y, bottom, top, trim=None, dummy=False):
@@ -855,16 +857,17 @@ def build(path, cell="rivclamp_core"):
         vss_y = min(y for net, y in router.tracks if net == "VSS" and y > y_sampler)
         router.vertical("VSS", corridor["VSS"], vss_y)
 
-        bottom_plate = (1.0, 0.4, 1.0 + 27.08, 0.4 + 27.08)
+        bottom_plate = (1.0, 0.4, 1.0 + DIVIDER_LOW + 0.28, 0.4 + DIVIDER_LOW + 0.28)
         canvas.box("met3", *bottom_plate)
-        vsamp_top = mim(canvas, bottom_plate[0] + 0.14, bottom_plate[1] + 0.14, 26.8)
+        vsamp_top = mim(canvas, bottom_plate[0] + 0.14, bottom_plate[1] + 0.14, DIVIDER_LOW)
         y = bottom_plate[3] + 0.42
         canvas.box("met3", corridor["VSS"] - 0.25, bottom_plate[3] - 0.1, corridor["VSS"] + 0.25, y + 0.25)
         via2(canvas, corridor["VSS"], y)
         router.vertical("VSS", corridor["VSS"], y)
-        top_plate = (bottom_plate[2] + 1.2, 0.4, bottom_plate[2] + 1.2 + 22.48, 0.4 + 21.48)
+        top_plate = (bottom_plate[2] + 1.2, 0.4, bottom_plate[2] + 1.2 + DIVIDER_HIGH + 1.28,
+                     0.4 + DIVIDER_HIGH + 0.28)
         canvas.box("met3", *top_plate)
-        vrec_top = mim(canvas, top_plate[0] + 1.14, top_plate[1] + 0.14, 21.2)
+        vrec_top = mim(canvas, top_plate[0] + 1.14, top_plate[1] + 0.14, DIVIDER_HIGH)
         y = 10.0
         via3(canvas, top_plate[0] + 0.3, y)
         canvas.box("met4", vsamp_top.right - 1.0, y - 0.25, top_plate[0] + 0.5, y + 0.25)
