@@ -240,7 +240,7 @@ def at(x, y, rotation=0, mirror=False):
 
 
 # ============================================================================
-# Routing: met2 tracks, met1 drops, met3 spine
+# Routing: met2 tracks, met1 drops and lines, met3 lines
 # ============================================================================
 
 class Router:
@@ -248,7 +248,6 @@ class Router:
         self.canvas = canvas
         self.tracks = {}
         self.trunks = {}
-        self.order = []
         self.lines = {}
 
     def drop(self, net, x, y, box=None):
@@ -273,7 +272,6 @@ class Router:
 
     def trunk(self, net, x):
         self.trunks[net] = [x, None, None]
-        self.order.append(net)
 
     def to_trunk(self, net, y):
         x = self.trunks[net][0]
@@ -293,10 +291,6 @@ class Router:
         for net, (x, low, high) in self.trunks.items():
             if low is not None:
                 wire(self.canvas, "met3", x, low - 0.2, x, high + 0.2, width=0.4)
-
-
-def column_pins(part):
-    return part["strips"], part["bars"]
 
 
 # ============================================================================
@@ -402,7 +396,7 @@ def place_tracks(router, groups, y_first, step):
 # Reference: differential PTAT pair and load mirrors on the substrate
 # ============================================================================
 
-def finger_tracks(router, part, levels, x_bar=None):
+def finger_tracks(router, part, levels):
     """Vias from each contacted strip to its net's track, and a drop from each bar."""
     for box, net in zip(part["strips"], part["nets"]):
         if box is not None and net in levels:
@@ -541,10 +535,6 @@ def halving_pair(canvas, router, x0, y0):
         openings.append(db.Region(db.DBox(x, y0, x + 3.3, y0 + 4.54).to_itype(0.001)))
     return openings, levels, x0 + 2 * 3.3 + 1.0
 
-
-# ============================================================================
-# Core
-# ============================================================================
 
 # ============================================================================
 # Reference: start-up and ready logic
@@ -745,9 +735,6 @@ def sampler(canvas, router, x0, y0, x_limit):
     return openings, low_voltage, x_max
 
 
-CORRIDOR = ["ptat", "VREF", "gate", "tail", "half", "diode", "sink", "sense_low", "starve", "VSS"]
-
-
 # ============================================================================
 # MIM capacitors
 # ============================================================================
@@ -766,6 +753,14 @@ def mim(canvas, x, y, size):
 
 def met3_pad(canvas, x, y):
     canvas.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+# ============================================================================
+# Core
+# ============================================================================
+
+# met1 lines down the left edge, one per net that crosses between bands
+CORRIDOR = ["ptat", "VREF", "gate", "tail", "half", "diode", "sink", "sense_low", "starve", "VSS"]
 
 
 def build(path, cell="rivclamp_core"):
