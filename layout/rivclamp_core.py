@@ -93,19 +93,20 @@ def contacts(length, pitch=PITCH, margin=0.06):
     return [start + index * pitch for index in range(count)]
 
 
-def strip_contacts(canvas, x, y1, y2, t):
-    """licon, li, mcon and met1 down a strip of width SD from y1 to y2; returns the met1 box."""
+def strip_contacts(canvas, x, y1, y2, t, sd=SD):
+    """licon, li, mcon and met1 down a strip of width sd from y1 to y2; returns the met1 box."""
     centres = contacts(y2 - y1)
     low, high = y1 + centres[0] - CUT / 2, y1 + centres[-1] + CUT / 2
+    inset = (sd - CUT) / 2
     for centre in centres:
         cy = y1 + centre
-        canvas.box("licon", x + 0.06, cy - CUT / 2, x + 0.06 + CUT, cy + CUT / 2, t)
-        canvas.box("mcon", x + 0.06, cy - CUT / 2, x + 0.06 + CUT, cy + CUT / 2, t)
-    canvas.box("li", x + 0.06, low - 0.08, x + 0.06 + CUT, high + 0.08, t)
-    return canvas.box("met1", x + 0.015, low - 0.06, x + SD - 0.015, high + 0.06, t)
+        canvas.box("licon", x + inset, cy - CUT / 2, x + inset + CUT, cy + CUT / 2, t)
+        canvas.box("mcon", x + inset, cy - CUT / 2, x + inset + CUT, cy + CUT / 2, t)
+    canvas.box("li", x + inset, low - 0.08, x + inset + CUT, high + 0.08, t)
+    return canvas.box("met1", x + 0.015, low - 0.06, x + sd - 0.015, high + 0.06, t)
 
 
-def fet(canvas, t, kind, w, gates, strips, below=()):
+def fet(canvas, t, kind, w, gates, strips, below=(), sd=SD):
     """One diffusion of width w along y with gates (l, net) and strips (net or None).
 
     Consecutive gates on one net share a poly bar with contacts, above the
@@ -116,8 +117,8 @@ def fet(canvas, t, kind, w, gates, strips, below=()):
     xs, x = [], 0.0
     for length, _ in gates:
         xs.append(x)
-        x += SD + length
-    total = x + SD
+        x += sd + length
+    total = x + sd
 
     canvas.box("diff", 0, 0, total, w, t)
     canvas.box(implant, -IMPLANT, -IMPLANT, total + IMPLANT, w + IMPLANT, t)
@@ -137,15 +138,15 @@ def fet(canvas, t, kind, w, gates, strips, below=()):
         sign = -1 if low else 1
         base = 0 if low else w
         near, far = base + sign * BAR_LOW, base + sign * (BAR_LOW + BAR)
-        x1 = xs[members[0]] + SD
-        x2 = xs[members[-1]] + SD + gates[members[-1]][0]
+        x1 = xs[members[0]] + sd
+        x2 = xs[members[-1]] + sd + gates[members[-1]][0]
         for index in members:
-            gx = xs[index] + SD
+            gx = xs[index] + sd
             canvas.box("poly", gx, -ENDCAP if not low else w + ENDCAP, gx + gates[index][0], far, t)
         canvas.box("poly", x1, near, x2, far, t)
         cuts = []
         for index in members:
-            gx, length = xs[index] + SD, gates[index][0]
+            gx, length = xs[index] + sd, gates[index][0]
             for centre in contacts(length, pitch=0.5, margin=0.08)[:3]:
                 cuts.append(gx + centre)
         cy = (near + far) / 2
@@ -159,16 +160,16 @@ def fet(canvas, t, kind, w, gates, strips, below=()):
 
     pins = []
     for index, net in enumerate(strips):
-        sx = xs[index] if index < len(gates) else total - SD
-        pins.append(strip_contacts(canvas, sx, 0, w, t) if net is not None else None)
+        sx = xs[index] if index < len(gates) else total - sd
+        pins.append(strip_contacts(canvas, sx, 0, w, t, sd) if net is not None else None)
     if marker:
         canvas.box(marker, -LVTN, -LVTN, total + LVTN, w + LVTN, t)
     return {"strips": pins, "bars": bars, "box": t * db.DBox(0, 0, total, w) if t else db.DBox(0, 0, total, w),
             "length": total}
 
 
-def fet_length(gates):
-    return sum(length for length, _ in gates) + SD * (len(gates) + 1)
+def fet_length(gates, sd=SD):
+    return sum(length for length, _ in gates) + sd * (len(gates) + 1)
 
 
 # ============================================================================
@@ -406,14 +407,14 @@ def finger_tracks(router, part, levels):
             router.drop(net, gx, levels[net], bar)
 
 
-def row(canvas, x, y, kind, w, gates, strips, below=()):
-    part = fet(canvas, at(x, y), kind, w, gates, strips, below)
+def row(canvas, x, y, kind, w, gates, strips, below=(), sd=SD):
+    part = fet(canvas, at(x, y), kind, w, gates, strips, below, sd)
     part["nets"] = strips
     part["bar_x"] = []
     position = x
     runs = []
     for index, (length, net) in enumerate(gates):
-        gx = position + SD
+        gx = position + sd
         position = gx + length
         if runs and runs[-1][0] == net:
             runs[-1][1].append(gx + length / 2)
@@ -626,113 +627,173 @@ def startup(canvas, router, x0, x1, y_top):
 # Sampler
 # ============================================================================
 
-# Stack from VSS up. Each unit is STACK_FINGERS fingers of STACK_W by STACK_L;
-# the trim units add TRIM_FINGERS[bit] = (W, count) behind a 5 V switch.
-STACK_UNITS    = 6
-STACK_W        = 2.0
-STACK_L        = 2.0
-STACK_FINGERS  = 2
-TRIM_UNITS    = [0, 1, 2, 3]     # stack position of trim bits 0, 1, ...
-TRIM_FINGERS  = [(2.0, 1), (2.0, 2), (2.0, 3), (2.0, 1)]
+# Every finger is W = 5 um, L = 0.5 um on 0.28 um strips. The lower units,
+# from VSS up, are groups of (fingers, trim bits): no bit is the fixed part,
+# one bit a source switch, two bits a series pair with the first bit on the
+# finger side. The upper units, from VSAMP up, are alike.
+FINGER_W      = 5.0
+FINGER_L      = 0.5
+FINGER_SD     = 0.28
+LOWER_UNITS   = [
+    [(15, (3,)), (6, ()), (8, (1,)), (21, (1, 3))],
+    [(9, (0, 2)), (4, ()), (2, (0,)), (18, (2,))],
+    [(15, (3,)), (2, ())],
+]
+UPPER_UNITS   = 5
+UPPER_FINGERS = 17
+DUMMY_FINGERS = 2
 SWITCH_W      = 1.0
 SWITCH_L      = 0.5
-VSAMP_BELOW   = 4                # units between VSS and VSAMP
-CELL_GAP      = 0.84 + 0.04      # n-well between two p-wells
-DIVIDER_HIGH  = 21.2             # XCT, VREC to VSAMP, square side
-DIVIDER_LOW   = 26.8             # XCB, VSAMP to VSS
+CELL_GAP      = 0.9              # n-well between two p-wells
+ROW_GAP       = 1.0              # n-well between rows of cells, with the fold track
+DIVIDER_HIGH  = 21.0             # XCT, VREC over VSAMP, square side
+DIVIDER_LOW   = 28.3             # XCB, VSS over VSAMP
+
+CELL_HEIGHT = 0.69 + FINGER_W + BAR_LOW + BAR + 0.1
+CELL_LEFT = 0.84                 # tap riser before the first finger
 
 
-def sampler_cell(canvas, router, x, y, bottom, top, trim=None, dummy=False):
-    """One unit in its own p-well; returns (opening, right edge, first bottom strip x, top track y)."""
-    unit = [(STACK_L, top)] * STACK_FINGERS
-    strips = [bottom if index % 2 == 0 else top for index in range(STACK_FINGERS + 1)]
-    left = x + 0.34
-    base = y + 0.69
-    main = row(canvas, left, base, "nlvt", STACK_W, unit, strips)
-    right = left + main["length"]
-    parts = [main]
-    levels = {top: base + STACK_W / 2}
-    if trim is not None:
-        bit, (width, count) = trim
-        finger = f"finger{bit}"
-        extra = row(canvas, right + 0.8, base, "nlvt", width, [(STACK_L, top)] * count,
-                    [bottom if index % 2 == 0 else finger for index in range(count + 1)])
-        right = right + 0.8 + extra["length"]
-        parts.append(extra)
-    well_tap = tap(canvas, "p", x + 0.34, y + 0.13, right, y + 0.42)
-    if trim is not None:
-        switch = row(canvas, right + 0.9, base, "nhv", SWITCH_W, [(SWITCH_L, f"TRIM{bit}")], [top, finger],
-                     below=(0,))
-        hvi_left = right + 0.9 - HVI
-        right = right + 0.9 + switch["length"]
-        levels[finger] = levels[top] - 0.5
-        parts.append(switch)
-    for part in parts:
-        for box, net in zip(part["strips"], part["nets"]):
-            cx = (box.left + box.right) / 2
-            if net == bottom:
-                wire(canvas, "met1", cx, box.bottom + 0.13, cx, well_tap.top - 0.13)
-            if net in levels:
-                router.drop(net, cx, levels[net], box)
-        for (net, bar), gx in zip(part["bars"], part["bar_x"]):
-            if net in levels:
-                router.drop(net, gx, levels[net], bar)
-            elif net.startswith("TRIM"):
-                canvas.label("met1", net, gx, (bar.bottom + bar.top) / 2)
-    width = right + 0.34 - x
-    height = 0.69 + max(STACK_W, SWITCH_W) + BAR_LOW + BAR + 0.3
-    opening = db.Region(db.DBox(x, y, x + width, y + height).to_itype(0.001))
-    low = opening if trim is None else db.Region(db.DBox(x, y, hvi_left - 0.3, y + height).to_itype(0.001))
-    return opening, low, x + width, levels[top]
+def finger_row(groups, top, nodes):
+    """Gates and strips of a row of fingers; odd groups must come first or last."""
+    first = groups[0][0]
+    source = first % 2 == 1
+    strips, gates = [], []
+    for number, (count, bits) in enumerate(groups):
+        node = nodes[number]
+        for index in range(count):
+            strips.append(node if source else top)
+            gates.append((FINGER_L, top))
+            source = not source
+    strips.append(nodes[-1] if source else top)
+    return gates, strips
 
 
-def cell_width(trim):
-    width = 0.34 + fet_length([(STACK_L, None)] * STACK_FINGERS) + 0.34
-    if trim is not None:
-        _, (_, count) = trim
-        width += 0.8 + fet_length([(STACK_L, None)] * count) + 0.9 + fet_length([(SWITCH_L, None)])
+def chains(groups, bottom, nodes):
+    """Switch diffusions: [(gates, strips)] for each switched group."""
+    result = []
+    for number, (count, bits) in enumerate(groups):
+        if len(bits) == 1:
+            result.append(([(SWITCH_L, f"TRIM{bits[0]}")], [nodes[number], bottom]))
+        elif len(bits) == 2:
+            result.append(([(SWITCH_L, f"TRIM{bits[0]}"), (SWITCH_L, f"TRIM{bits[1]}")],
+                           [nodes[number], None, bottom]))
+    return result
+
+
+def cell_width(groups):
+    count = sum(count for count, _ in groups)
+    width = CELL_LEFT + fet_length([(FINGER_L, None)] * count, FINGER_SD) + 0.34
+    switched = chains(groups, None, [None] * len(groups))
+    if switched:
+        width += 0.9 + sum(fet_length(gates) + 0.65 for gates, _ in switched) - 0.65
     return width
 
 
-def sampler(canvas, router, x0, y0, x_limit):
-    """Dummy, units from VSS up, dummy, as a row of p-wells folded to fit before x_limit.
+def sampler_cell(canvas, router, x, y, bottom, top, groups, risers):
+    """One unit in its own p-well: tap on the left, fingers, then its switches.
 
-    A fold joins the last cell of a row to the tap of the first cell above it
-    through a met2 track in the n-well between the rows.
+    Returns the opening, its low-voltage part, the right edge and the level of
+    the top net, which the next cell takes on its tap.
     """
-    openings, low_voltage = [], []
-    nets = ["VSS"] + [f"tap{index}" for index in range(1, STACK_UNITS)] + ["VREC"]
-    nets[VSAMP_BELOW] = "VSAMP"
-    cells = [("VSS", "VSS", None)]
-    for index in range(STACK_UNITS):
-        trim = None
-        if index in TRIM_UNITS:
-            bit = TRIM_UNITS.index(index)
-            trim = (bit, TRIM_FINGERS[bit])
-        cells.append((nets[index], nets[index + 1], trim))
-    cells.append(("VREC", "VREC", None))
-    height = 0.69 + max(STACK_W, SWITCH_W) + BAR_LOW + BAR + 0.3
-    x, y, previous, x_max = x0, y0, None, x0
-    for bottom, top, trim in cells:
-        fold = x + cell_width(trim) > x_limit
+    base = y + 0.69
+    nodes = [bottom if not bits else f"{top}_{number}" for number, (_, bits) in enumerate(groups)]
+    levels = {top: base + 1.3, bottom: base + 2.0}
+    for number, node in enumerate(nodes):
+        levels.setdefault(node, base + 2.7 + 0.5 * number)
+
+    gates, strips = finger_row(groups, top, nodes + [nodes[-1]])
+    length = fet_length(gates, FINGER_SD)
+    well_tap = tap(canvas, "p", x + 0.34, y + 0.13, x + CELL_LEFT + length, y + 0.42)
+    canvas.box("met1", x + 0.21, well_tap.bottom, well_tap.left + 0.2, well_tap.top)
+    router.drop(bottom, x + 0.34, levels[bottom], well_tap)
+    part = row(canvas, x + CELL_LEFT, base, "nlvt", FINGER_W, gates, strips, sd=FINGER_SD)
+    bar = part["bars"][0][1]
+    canvas.box("met1", part["strips"][0].left, bar.bottom, part["strips"][-1].right, bar.top)
+    for box, net in zip(part["strips"], strips):
+        cx = (box.left + box.right) / 2
+        if net == top:
+            canvas.box("met1", box.left, box.top - 0.1, box.right, bar.top)
+        if net == bottom:
+            wire(canvas, "met1", cx, box.bottom + 0.13, cx, well_tap.top - 0.13)
+        router.drop(net, cx, levels[net])
+    right = x + CELL_LEFT + length
+
+    switched = chains(groups, bottom, nodes)
+    low = db.Region(db.DBox(x, y, right + (0.4 if chains(groups, bottom, nodes) else 0.34),
+                            y + CELL_HEIGHT).to_itype(0.001))
+    if switched:
+        sx = right + 0.9
+        for gates, strips in switched:
+            chain = row(canvas, sx, base + 1.0, "nhv", SWITCH_W, gates, strips,
+                        below=tuple(range(len(gates))))
+            for box, net in zip(chain["strips"], strips):
+                if net is not None:
+                    router.drop(net, (box.left + box.right) / 2, levels[net], box)
+            for (net, pad), gx in zip(chain["bars"], chain["bar_x"]):
+                cy = (pad.bottom + pad.top) / 2
+                via1(canvas, gx, cy)
+                via2(canvas, gx, cy)
+                risers.append((net, gx, cy))
+            sx += chain["length"] + 0.65
+        right = sx - 0.65
+    width = right + 0.34 - x
+    opening = db.Region(db.DBox(x, y, x + width, y + CELL_HEIGHT).to_itype(0.001))
+    return opening, low, x + width, levels[top]
+
+
+def sampler_cells():
+    cells = [("VSS", "VSS", [(DUMMY_FINGERS, ())])]
+    nets = ["VSS"] + [f"tap{index}" for index in range(1, len(LOWER_UNITS))] + ["VSAMP"]
+    for index, groups in enumerate(LOWER_UNITS):
+        cells.append((nets[index], nets[index + 1], groups))
+    nets = ["VSAMP"] + [f"tap{index}" for index in range(len(LOWER_UNITS) + 1, len(LOWER_UNITS) + UPPER_UNITS)]
+    nets.append("VREC")
+    for index in range(UPPER_UNITS):
+        cells.append((nets[index], nets[index + 1], [(UPPER_FINGERS, ())]))
+    cells.append(("VREC", "VREC", [(DUMMY_FINGERS, ())]))
+    return cells
+
+
+def sampler_rows(x0, x_limit):
+    rows, x = 1, x0
+    for _, _, groups in sampler_cells():
+        if x + cell_width(groups) > x_limit:
+            rows, x = rows + 1, x0
+        x += cell_width(groups) + CELL_GAP
+    return rows
+
+
+def sampler(canvas, router, x0, y_top, x_limit):
+    """Dummy, the lower units, the upper units and a dummy, in rows from the top down.
+
+    A row that is full folds to the next through a met2 track in the n-well
+    between the rows. Returns the openings, their low-voltage parts, the
+    bottom edge, the trim risers and {net: (x, y)} of places on VSAMP and VREC.
+    """
+    cells = sampler_cells()
+    openings, low_voltage, risers, places = [], [], [], {}
+    x, y, previous = x0, y_top - CELL_HEIGHT, None
+    for bottom, top, groups in cells:
+        fold = x + cell_width(groups) > x_limit
         if fold:
-            gap_y = y + height + 0.8
-            link_x = x - CELL_GAP + 0.6
+            gap_y = y - ROW_GAP / 2
+            link_x = x - CELL_GAP / 2
             router.drop(bottom, link_x, previous[1])
-            router.lines[(bottom, link_x)] = (previous[1], gap_y)
             router.drop(bottom, link_x, gap_y)
-            router.drop(bottom, x0 + 0.6, gap_y)
-            x, y = x0, y + height + 1.6
-            router.lines[(bottom, x0 + 0.6)] = (gap_y, y + 0.275)
-        opening, low, right, top_y = sampler_cell(canvas, router, x, y, bottom, top, trim)
+            router.lines[(bottom, link_x)] = (gap_y, previous[1])
+            x, y = x0, y - ROW_GAP - CELL_HEIGHT
+            router.drop(bottom, x0 + 0.34, gap_y)
+            router.lines[(bottom, x0 + 0.34)] = (y + 0.275, gap_y)
+        elif previous is not None:
+            router.drop(bottom, x + 0.34, previous[1])
+        opening, low, right, top_y = sampler_cell(canvas, router, x, y, bottom, top, groups, risers)
         openings.append(opening)
         low_voltage.append(low)
-        if previous is not None and previous[0] == bottom and not fold:
-            router.drop(bottom, x + 0.34 + SD / 2, previous[1])
+        if top in ("VSAMP", "VREC") and top != bottom:
+            places[top] = (x + CELL_LEFT + 4 * (FINGER_L + FINGER_SD) + FINGER_SD / 2, top_y)
         previous = (top, top_y)
         x = right + CELL_GAP
-        x_max = max(x_max, right)
-    return openings, low_voltage, x_max
+    return openings, low_voltage, y, risers, places
 
 
 # ============================================================================
@@ -842,57 +903,79 @@ def build(path, cell="rivclamp_core"):
     dnw[2] = startup_right + 1.6
     dnw[3] = y_array + height + 0.1
 
+    dnw_region = db.Region(db.DBox(*dnw).to_itype(0.001))
+    low_voltage_extra = []
     if cell == "rivclamp_core":
-        # sampler on top of the array, its divider capacitors over the substrate band
-        y_sampler = dnw[3] + 1.0
-        cells, cells_low, sampler_right = sampler(canvas, router, x0 + 1.2, y_sampler, dnw[2] - 1.1)
+        # sampler rows above the array, in a deep n-well that also spans the corridor
+        band = (x0, x0 + 1.03, dnw[2] - 1.03)
+        rows = sampler_rows(band[1], band[2])
+        y_top = dnw[3] + 0.9 + rows * CELL_HEIGHT + (rows - 1) * ROW_GAP
+        cells, cells_low, y_bottom, risers, places = sampler(canvas, router, band[1], y_top, band[2])
         openings += cells
-        low_cells = cells_low
-        dnw[3] = max(opening.bbox().top for opening in cells) * 0.001 + 1.1
-        vss_y = min(y for net, y in router.tracks if net == "VSS" and y > y_sampler)
+        low_voltage_extra = cells_low
+        dnw_region += db.Region(db.DBox(band[0], dnw[3] - 0.1, dnw[2], y_top + 1.03).to_itype(0.001))
+        vss_y = y_top - CELL_HEIGHT + 0.69 + 2.0
         router.vertical("VSS", corridor["VSS"], vss_y)
 
-        bottom_plate = (1.0, 0.4, 1.0 + DIVIDER_LOW + 0.28, 0.4 + DIVIDER_LOW + 0.28)
-        canvas.box("met3", *bottom_plate)
-        vsamp_top = mim(canvas, bottom_plate[0] + 0.14, bottom_plate[1] + 0.14, DIVIDER_LOW)
-        y = bottom_plate[3] + 0.42
-        canvas.box("met3", corridor["VSS"] - 0.25, bottom_plate[3] - 0.1, corridor["VSS"] + 0.25, y + 0.25)
-        via2(canvas, corridor["VSS"], y)
-        router.vertical("VSS", corridor["VSS"], y)
-        top_plate = (bottom_plate[2] + 1.2, 0.4, bottom_plate[2] + 1.2 + DIVIDER_HIGH + 1.28,
-                     0.4 + DIVIDER_HIGH + 0.28)
-        canvas.box("met3", *top_plate)
-        vrec_top = mim(canvas, top_plate[0] + 1.14, top_plate[1] + 0.14, DIVIDER_HIGH)
-        y = 10.0
-        via3(canvas, top_plate[0] + 0.3, y)
-        canvas.box("met4", vsamp_top.right - 1.0, y - 0.25, top_plate[0] + 0.5, y + 0.25)
+        # trim lines: met3 risers to met4 lines above the rows, labelled as ports
+        bus = {}
+        for index, bit in enumerate(sorted({net for net, _, _ in risers})):
+            bus[bit] = y_top + 1.5 + 0.8 * index
+        placed = []
+        for net, x, y in sorted(risers, key=lambda riser: -riser[2]):
+            near = [px for pnet, px in placed if pnet == net and abs(px - x) < 0.8]
+            if near:
+                wire(canvas, "met3", x, y, near[0], y, width=0.4)
+                x = near[0]
+            placed.append((net, x))
+            wire(canvas, "met3", x, y, x, bus[net], width=0.3)
+            via3(canvas, x, bus[net])
+        for net, y in bus.items():
+            xs_bus = [x for bit, x, _ in risers if bit == net]
+            wire(canvas, "met4", min(xs_bus), y, max(xs_bus), y, width=0.4)
+            canvas.label("met4", net, min(xs_bus), y)
 
-        # VSAMP up the left edge, VREC up the right on the start-up's VREC line
-        strap = -0.1
-        y = 14.0
-        canvas.box("met4", strap - 0.2, y - 0.25, vsamp_top.left + 1.0, y + 0.25)
-        vsamp_y = [y for net, y in router.tracks if net == "VSAMP"][0]
-        canvas.box("met4", strap - 0.2, y - 0.25, strap + 0.2, vsamp_y + 0.25)
-        via3(canvas, strap, vsamp_y)
-        met3_pad(canvas, strap, vsamp_y)
-        via2(canvas, strap, vsamp_y)
-        router.extend("VSAMP", vsamp_y, strap)
+        # divider: both bottom plates on VSAMP, one met3 plate under both
+        plate = (-1.85, 0.0, -0.9 + DIVIDER_LOW + DIVIDER_HIGH + 0.84 + 0.14, DIVIDER_LOW + 0.28)
+        canvas.box("met3", *plate)
+        vss_top = mim(canvas, -0.9, plate[1] + 0.14, DIVIDER_LOW)
+        vrec_top = mim(canvas, -0.9 + DIVIDER_LOW + 0.84, plate[1] + 0.14, DIVIDER_HIGH)
+
+        # VSAMP up the left edge from the plate's margin to the sampler rows
+        strap = -1.5
+        sx, sy = places["VSAMP"]
+        via3(canvas, strap, plate[1] + 2.0)
+        canvas.box("met4", strap - 0.2, plate[1] + 1.8, strap + 0.2, sy + 0.2)
+        canvas.box("met4", strap - 0.2, sy - 0.2, sx + 0.2, sy + 0.2)
+        via3(canvas, sx, sy)
+        met3_pad(canvas, sx, sy)
+        via2(canvas, sx, sy)
+        canvas.label("met4", "VSAMP", strap, sy)
+
+        # VREC from the upper plate and from the rows onto the start-up's VREC line
         x = lines["VREC"]
         y = 10.0
-        vrec_y_top = [y for net, y in router.tracks if net == "VREC" and y > y_sampler][0]
-        canvas.box("met4", vrec_top.right - 1.0, y - 0.25, x + 0.2, y + 0.25)
-        canvas.box("met4", x - 0.2, y - 0.25, x + 0.2, vrec_y_top + 0.25)
+        canvas.box("met4", vrec_top.right - 1.0, y - 0.2, x + 0.2, y + 0.2)
+        canvas.box("met4", x - 0.2, y - 0.2, x + 0.2, router.trunks["VREC"][1] + 0.2)
         via3(canvas, x, router.trunks["VREC"][1])
-        via3(canvas, x, vrec_y_top)
-        met3_pad(canvas, x, vrec_y_top)
-        via2(canvas, x, vrec_y_top)
-        router.extend("VREC", vrec_y_top, x)
-        canvas.label("met2", "VSAMP", strap, vsamp_y)
-        low_voltage_extra = cells_low
-    else:
-        low_voltage_extra = []
-    canvas.box("dnwell", *dnw)
-    well = db.Region(db.DBox(dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, dnw[3] + 0.4).to_itype(0.001))
+        vx, vy = places["VREC"]
+        canvas.box("met4", x - 0.2, router.trunks["VREC"][2] - 0.2, x + 0.2, vy + 0.2)
+        canvas.box("met4", min(vx, x) - 0.2, vy - 0.2, max(vx, x) + 0.2, vy + 0.2)
+        via3(canvas, x, router.trunks["VREC"][2])
+        via3(canvas, vx, vy)
+        met3_pad(canvas, vx, vy)
+        via2(canvas, vx, vy)
+
+        # VSS from the lower top plate, up past the plate onto the corridor
+        y = plate[3] + 1.62
+        x = corridor["VSS"]
+        canvas.box("met4", x - 0.19, vss_top.top - 1.0, x + 0.19, y + 0.19)
+        via3(canvas, x, y)
+        met3_pad(canvas, x, y)
+        via2(canvas, x, y)
+        router.vertical("VSS", x, y)
+    canvas.top.shapes(canvas.index["dnwell"]).insert(dnw_region)
+    well = dnw_region.sized(400)
     holes = db.Region()
     for opening in openings:
         holes += opening
