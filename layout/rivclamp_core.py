@@ -917,10 +917,10 @@ def build(path, cell="rivclamp_core"):
         vss_y = y_top - CELL_HEIGHT + 0.69 + 2.0
         router.vertical("VSS", corridor["VSS"], vss_y)
 
-        # trim lines: met3 risers to met4 lines above the rows, labelled as ports
+        # trim lines: met3 risers to met4 lines over the top row, labelled as ports
         bus = {}
         for index, bit in enumerate(sorted({net for net, _, _ in risers})):
-            bus[bit] = y_top + 1.5 + 0.8 * index
+            bus[bit] = y_top - 0.8 - 0.8 * index
         placed = []
         for net, x, y in sorted(risers, key=lambda riser: -riser[2]):
             near = [px for pnet, px in placed if pnet == net and abs(px - x) < 0.8]
