@@ -400,9 +400,40 @@ as = 0.58 um2 and ps = 5.16 um on its source and ad = 0.29 um2 and pd = 2.58 um
 on its drain, so the junction of one strip is counted twice. The drawn diode
 has two strips of 0.29 um by 1 um, as the schematic states. The same fault of
 Magic's per-terminal accounting for a device with source and drain tied is
-reported as issue 237 of Magic's repository. With the extracted netlist
-V_ref at tt came out 22 mV under the schematic (0.750 V against 0.772 V) and
-the drift 115 ppm/C against 54 ppm/C (coredrift on a provisional sampler).
-Setting the diode's as and ps in the extracted netlist back to the drawn
-0.29 um2 and 2.58 um gave 0.773 V, within 1 mV of the schematic, so the rest
-of the extraction agrees. The layout is left as drawn.
+reported as issue 237 of Magic's repository. The coredrift bench at tt gave
+the figures below at 27 C on the schematic and on the netlist that
+`signoff extract` wrote.
+
+========================  =========  =========
+Figure                    Schematic  Extracted
+========================  =========  =========
+V_ref                     0.7722 V   0.7503 V
+V_D of the diode          0.4725 V   0.4281 V
+Drift, -20 to 70 C        54.5 ppm/C 115.3 ppm/C
+========================  =========  =========
+
+With the diode's as and ps in the extracted netlist set back to the drawn
+0.29 um2 and 2.58 um, V_ref came out within 1 mV of the schematic, so the
+rest of the extraction agrees. The layout is left as drawn, and the
+extracted drift stays under the 150 ppm/C limit at every corner (131.4 ppm/C
+at ss_cold).
+
+5.5 Core over its area goal
+---------------------------
+
+The core measures 6,010 um2 against the goal of 5,000 um2. The reference
+alone takes 3,940 um2, because its devices fill more than their budget: the
+mirror array is 43.6 um by 30.9 um for 23 units of L = 15 um with dummies
+and n-tap columns, the differential pair is 57 um long for 41 fingers of
+W = 8 um, and the corridor of met1 lines on the left edge is 5 um wide. The
+merged sampler has 185 fingers of W = 5 um in eight p-wells and two dummies,
+which fold into four rows of cells above the array and add 2,070 um2. The
+two trim units are 46 um and 33 um long, so no three rows hold the stack.
+
+5.6 Trim risers of one net too close
+------------------------------------
+
+The met3 riser from the TRIM3 switch of unit C passed 0.42 um from the TRIM3
+riser of unit A in the row above and failed the met3 spacing of both decks.
+A riser that comes within 0.8 um of a higher riser on the same net now jogs
+onto it.

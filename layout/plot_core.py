@@ -14,7 +14,7 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/k
 SHOWN = ["64/18", "64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "89/44", "71/20"]
 
 
-def plot(gds, png, width=1200):
+def plot(gds, png, width=800):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     if os.path.exists(TECH):
