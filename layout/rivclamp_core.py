@@ -690,7 +690,7 @@ def cell_width(groups):
 
 
 def sampler_cell(canvas, router, x, y, bottom, top, groups, risers):
-    """One unit in its own p-well: tap on the left, fingers, then its switches.
+    """One unit in its own p-well: tap along the bottom, fingers, then its switches.
 
     Returns the opening, its low-voltage part, the right edge and the level of
     the top net, which the next cell takes on its tap.
