@@ -241,26 +241,10 @@ XU5_16   VREC    VREC    tap7    tap7   sky130_fd_pr__nfet_01v8_lvt   W=5  L=0.5
 * ----------------------------------------------------------------------------
 * Fixed at the incremental ratio of the stack, 0.377 at code 8, which moves
 * by under 0.003 over the codes because each unit in weak inversion has a
-* conductance of I/(n V_T) whatever its width. Bottom plates go to VREC and VSS.
+* conductance of I/(n V_T) whatever its width. VSAMP is on the top plates, so
+* the bottom plates and their substrate capacitance sit on VREC and VSS.
 
-XCT      VREC    VSAMP   sky130_fd_pr__cap_mim_m3_1  W=21   L=21    $ upper arm, 0.9 pF
-XCB      VSS     VSAMP   sky130_fd_pr__cap_mim_m3_1  W=28.3 L=28.3  $ lower arm, ratio 0.377 with the junctions
-
-* ----------------------------------------------------------------------------
-* Estimated p-well junctions
-* ----------------------------------------------------------------------------
-* Each p-well meets the deep n-well at VREC with 0.38 fF/um2 and 0.37 fF/um of
-* edge, taken at its reverse bias at V_Lim. The kit diode model is not used
-* (Design failures, 2.1 and 2.3). Unit A, the largest, sits at VSS, where its
-* p-well loads only VREC, so it carries no estimate.
-
-Cj_tap1   tap1   VREC  65f   $ unit B p-well, 194 um2
-Cj_tap2   tap2   VREC  36f   $ unit C p-well, 99 um2
-Cj_vsamp  VSAMP  VREC  36f   $ each upper p-well, 94 um2
-Cj_tap4   tap4   VREC  38f
-Cj_tap5   tap5   VREC  40f
-Cj_tap6   tap6   VREC  43f
-Cj_tap7   tap7   VREC  46f
-
+XCT      VSAMP   VREC    sky130_fd_pr__cap_mim_m3_1  W=21   L=21    $ upper arm, 0.9 pF
+XCB      VSAMP   VSS     sky130_fd_pr__cap_mim_m3_1  W=28.3 L=28.3  $ lower arm, ratio 0.377 with the junctions
 
 .ends rivclamp_sampler
