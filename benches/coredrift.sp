@@ -19,9 +19,9 @@ set vref_low = 10
 set vref_high = 0
 foreach celsius -20 -5 10 25 40 55 70
   option temp = $celsius
-  tran 0.5u 1m 0 1u
-  meas tran vref_now avg v(vref) from=0.95m to=1m
-  meas tran ready_now avg v(ready) from=0.95m to=1m
+  tran 0.5u 2m 0 1u
+  meas tran vref_now avg v(vref) from=1.95m to=2m
+  meas tran ready_now avg v(ready) from=1.95m to=2m
   echo "vref_at_$celsius = $&vref_now"
   echo "ready_at_$celsius = $&ready_now"
   if vref_now lt $vref_low

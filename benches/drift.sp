@@ -19,9 +19,9 @@ set vref_low = 10
 set vref_high = 0
 foreach celsius -20 -5 10 25 40 55 70
   option temp = $celsius
-  tran 0.2u 1m 0 0.5u
-  meas tran vref_now avg v(xdut.vref) from=0.95m to=1m
-  meas tran vrec_now avg v(vrec) from=0.95m to=1m
+  tran 0.2u 2m 0 0.5u
+  meas tran vref_now avg v(xdut.vref) from=1.95m to=2m
+  meas tran vrec_now avg v(vrec) from=1.95m to=2m
   echo "vref_at_$celsius = $&vref_now"
   echo "vrec_at_$celsius = $&vrec_now"
   if vref_now lt $vref_low

@@ -5,8 +5,9 @@
 
 * the specification fixes the V_rec range, so the source is stiff; it settles
 * at 1.2 V, then rises slowly to 2.0 V. At ss, -20 C, the reference takes
-* about 1 ms to start at 1.2 V, so the low point is read after 1.4 ms.
-Vrec   vrec 0 pwl(0 0 20u 1.2 1500u 1.2 1700u 2.0)
+* about 1 ms to start at 1.2 V and V_ref creeps for 2 ms more, so the low
+* point is read after 3.4 ms.
+Vrec   vrec 0 pwl(0 0 20u 1.2 3500u 1.2 3700u 2.0)
 Vsense vrec vclamp 0
 
 * macro at code 8
@@ -14,10 +15,10 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(xdut.vref) v(xdut.ready)
-tran 0.2u 1900u 0 0.5u
-meas tran vref_low avg v(xdut.vref) from=1450u to=1500u
-meas tran vref_high avg v(xdut.vref) from=1850u to=1900u
-meas tran ready_low avg v(xdut.ready) from=1450u to=1500u
+tran 0.2u 4400u 0 0.5u
+meas tran vref_low avg v(xdut.vref) from=3450u to=3500u
+meas tran vref_high avg v(xdut.vref) from=4350u to=4400u
+meas tran ready_low avg v(xdut.ready) from=3450u to=3500u
 let vref_lr = 100*abs(vref_high - vref_low)/(vref_high*0.8)
 echo "vref = $&vref_high"
 echo "vref_low = $&vref_low"

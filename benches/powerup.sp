@@ -14,21 +14,21 @@ xdut vrec vclamp 0 0 0 0 vrec rivclamp
 
 .control
 save v(vrec) v(xdut.vref) i(vsense) v(xdut.ready)
-tran 0.1u 400u 0 0.2u
+tran 0.1u 1.2m 0 0.2u
 
 * largest shunt current below 1.7 V
 let below = v(vrec) lt 1.7
 let ishunt_max = 1e6*vecmax(i(vsense)*below)
 
 * last time V_ref is outside 1 % of its final value
-meas tran vref_final avg v(xdut.vref) from=380u to=400u
+meas tran vref_final avg v(xdut.vref) from=1.15m to=1.2m
 let outside = abs(v(xdut.vref)/vref_final - 1) gt 0.01
 let settle = 1e6*vecmax(time*outside)
 
 echo "vref = $&vref_final"
 echo "ishunt_max = $&ishunt_max"
 echo "settle = $&settle"
-meas tran ready avg v(xdut.ready) from=380u to=400u
+meas tran ready avg v(xdut.ready) from=1.15m to=1.2m
 echo "ready = $&ready"
 
 * V_ref at the first rise of READY through half of V_rec, once V_rec is past 1 V

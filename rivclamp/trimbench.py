@@ -69,10 +69,10 @@ wrdata {raw_file} vrec ishunt vref"""
 
 def hold_body():
     return """save v(vrec) v(xdut.vref) i(v.xsource.vsense)
-tran 0.1u 1.3m 0 0.2u
-meas tran vrec_hold avg v(vrec) from=1.2m to=1.3m
-meas tran ishunt_hold avg i(v.xsource.vsense) from=1.2m to=1.3m
-meas tran vref_hold avg v(xdut.vref) from=1.2m to=1.3m
+tran 0.1u 2.2m 0 0.2u
+meas tran vrec_hold avg v(vrec) from=2.1m to=2.2m
+meas tran ishunt_hold avg i(v.xsource.vsense) from=2.1m to=2.2m
+meas tran vref_hold avg v(xdut.vref) from=2.1m to=2.2m
 echo "point vrec = $&vrec_hold"
 echo "point ishunt = $&ishunt_hold"
 echo "point vref = $&vref_hold"
