@@ -72,7 +72,8 @@ XMBH   boost  run    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=
 * Second stage and compensation
 * --------------------------------------------------------------------------
 
-XMP2   GATE   x      VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 1 uA at 1.0 V
+XMP2   GATE   x      src2   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 1 uA at 1.0 V
+XMPS   src2   cut    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=10   L=0.5 as=2.9    ad=2.9    ps=20.58  pd=20.58   $ switch, 2 kOhm against 36 kOhm of 1/gm2
 XMNK   GATE   nbias  sink   VSS    sky130_fd_pr__nfet_g5v0d10v5 W=50   L=1   as=14.5   ad=14.5   ps=100.58 pd=100.58  $ about 1 uA sink
 
 * The sink is cut during the hold. Under a strong field the reference starts
@@ -107,29 +108,47 @@ XMK4   x      VBP    keep3  VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=
 * --------------------------------------------------------------------------
 
 * A comparator that runs only while GATE is high raises node off when the
-* VFB side carries twice the VREF side. Node off pulls GATE down, and while
-* GATE is still high it also lifts X to the clamp level, which resets C_c.
-* The first-stage currents are far too small to do this within a
-* microsecond. At idle GATE is at VSS, so nothing here carries current.
-* The comparator trips about 35 mV of VFB below VREF, with a sigma of 5 mV
-* over mismatch. With W=1 L=1 loads the sigma was 11 mV and the lowest of 30
-* samples tripped 11 mV below VREF; a trip while the excess current persists
-* restarts the loop from the idle clamp, and in 5 of 30 trim samples that
-* became a relaxation cycle between 1.8 and 2.4 V.
+* VFB side carries four times the VREF side. At idle GATE is at VSS, so only
+* the bias unit MFP runs here. The trip lies about 75 mV of VFB below VREF
+* at tt (60 mV at ss, -20 C, 90 mV at ff, 70 C). The dip after READY reaches
+* 50 mV and the dip after a restart from idle 35 mV, so only a drop of V_rec
+* by about 200 mV trips it, and the restart that follows cannot trip it again.
+* Node off pulls GATE down, cuts MP2 off VREC through MPS and lifts X through
+* MXU into the idle clamp, so the loop restarts from idle and nothing fights
+* the pull-down. A lift straight from VREC, gated by GATE, overran the clamp
+* on a slow trip and left X 0.6 V above idle, and the restart from there ran
+* as a relaxation cycle between 1.8 and 2.3 V.
 XMNE   enb    GATE   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ senses GATE over 0.5 V
 XMEP   enb    VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
-XMFT   ctail  enb    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=20  as=0.29   ad=0.29   ps=2.58   pd=2.58    $ about 0.5 uA
+XMFT   ctail  enb    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=10  as=0.58   ad=0.58   ps=4.58   pd=4.58    $ about 1.3 uA, trip within 0.3 us
+* MFK holds ctail near its working level while the comparator is off. The
+* tail used to jump by 1.25 V when GATE passed 0.5 V, and the gate charge of
+* MFB kicked VREF by 1 % at ss, -20 C, after READY.
+XMFK   ctail  VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
 XMFA   off    VFB    ctail  ctail  sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ low VSG for headroom
 XMFB   fd     VREF   ctail  ctail  sky130_fd_pr__pfet_g5v0d10v5 W=10   L=1   as=2.9    ad=2.9    ps=20.58  pd=20.58   $ low VSG for headroom
 XMFN   fd     fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ comparator load, 16 um2 for matching
 XMFM1  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MFN
 XMFM2  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MFN
+XMFM3  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MFN
+XMFM4  off    fd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ copy of MFN
 XMFR   off    nbias  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   as=0.58   ad=0.58   ps=4.58   pd=4.58    $ releases off once GATE is low
+
+* MFP keeps the load mirror biased while the comparator is off. Without it
+* the four gates on fd lag the tail when GATE rises, and off rose to 0.68 V
+* at the end of a step from idle.
+XMFP   fd     VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
 XMGD   GATE   off    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ beats the kick through C_c
-XMEU   offb   VBP    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=6    L=5   as=1.74   ad=1.74   ps=12.58  pd=12.58   $ reference unit
-XME1   offb   off    gateon VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ logic
-XME2   gateon GATE   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ senses GATE over 0.5 V
-XMXU   x      offb   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ slow lift, small kick on GATE
+
+* off inverted twice
+* MPS takes its gate from the second inverter, not from off. Its gate
+* capacitance coupled the 5 V/us rise of a strong field into off and held
+* GATE down against the coarse clamp, and V_rec reached 3.22 V at ff, 70 C.
+XMEU   offb   off    VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XME1   offb   off    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ logic
+XMUP   cut    offb   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMUN   cut    offb   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   as=0.1218 ad=0.1218 ps=1.42   pd=1.42    $ minimum
+XMXU   x      offb   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=20  as=0.29   ad=0.29   ps=2.58   pd=2.58    $ about 0.5 uA, which MC sinks near idle
 
 * --------------------------------------------------------------------------
 * Hold
@@ -220,5 +239,7 @@ Cw_run    run    VSS  2f   $ estimated wire load
 Cw_hold   hold   VSS  2f   $ estimated wire load
 Cw_late   late   VSS  2f   $ estimated wire load
 Cw_sink   sink   VSS  2f   $ estimated wire load
+Cw_src2   src2   VSS  2f   $ estimated wire load
+Cw_cut    cut    VSS  2f   $ estimated wire load
 
 .ends rivclamp_amp
