@@ -307,7 +307,49 @@ longer gated by GATE, one of 30 samples cycled again (single-bench runs
 outside CI). The larger loads also slowed the turn-off, and in the full
 signoff run of commit 44ba3ee the release dip grew to 251, 539 and 290 mV
 (tt, ss, -20 C, and ff, 70 C), from 191, 313 and 193 mV in the run before.
-The release row and the cycle stand on the pending list.
+The release row and the cycle stood on the pending list.
+
+The new sampler reshuffled every mismatch draw, and sample 17 of the trim
+bench at tt then cycled between 1.81 and 2.33 V on the sweep at code 8, so
+vlim_trimmed_mismatch failed. In a copy of that sample with the comparator
+tail cut, it held 100 uA at 1.9873 V. Two causes were found. The trip, at
+twice the VREF-side current, sat only about 35 mV of VFB below VREF, which
+the dips after READY and after a restart from idle came close to. After a
+trip, X was lifted straight from VREC while the second stage still drove
+GATE, so X overran the idle clamp by about 0.6 V and the restart from there
+overshot into the next trip.
+
+Fix: the trip is at four times the VREF-side current (about 75 mV of VFB at
+tt, 60 mV at ss, -20 C, 90 mV at ff, 70 C), a bias unit keeps the load
+mirror of the comparator biased while it is off, and a trip cuts the second
+stage off VREC through a series switch and lifts X through a weak source
+into the idle clamp, so the loop restarts from idle and nothing fights the
+pull-down. With the fix, all 30 trim samples at tt held 1.979 to 2.013 V and
+all 30 ripple samples stayed under 0.2 mV peak to peak (single-bench
+signoff sim runs of commit b6659a8 with the new amplifier). The release dip
+fell to 308, 396 and 309 mV (tt, ss, -20 C, ff, 70 C), still over the
+project's 100 mV.
+
+3.8 Comparator start kicks VREF after READY
+-------------------------------------------
+
+After the READY timer of note 1.5, vref_settle at ss, -20 C, read 224.5 us
+against its limit of 200 us (powerup bench, single-corner run of commit
+c49b758). V_ref was within 0.6 % of its final value when READY rose at
+215.6 us, and left the 1 % band for about 9 us when GATE passed 0.5 V. At
+that moment the tail of the fast turn-off comparator jumped from 0.63 to
+1.88 V, and the gate charge of its VREF-side input kicked VREF up by about
+0.8 %. The split of the VREF capacitor in note 1.5 had left 1.75 pF to VSS
+against this kick, where 3 pF had been before.
+
+A larger capacitor on VREF slowed the reference itself (2 pF in the
+amplifier gave 309 us at ss, -20 C), and a shorter READY timer (0.5 pF)
+settled in 133 us but raised ready_vref_error in the surge bench to 3.8 %
+at tt. Neither was kept.
+
+Fix: one reference unit feeds the comparator tail at all times, so the tail
+rests near its working level and moves little when the comparator starts.
+The powerup bench then gave 126, 60 and 76 us (ss, -20 C, tt, ff, 70 C).
 
 4 Benches
 =========
@@ -361,6 +403,30 @@ and the mirror units are weak at that supply and corner. The bench now holds
 commit 44ba3ee gave 1.75 %/V there. The row is a stretch row and is still
 missed at every corner.
 
+
+4.6 Windows checked at ss, -20 C
+--------------------------------
+
+Every plain deck was run once at ss_cold with its settling windows three
+times longer, from scratch copies outside CI. Figures that moved by more
+than 1 mV, or by an equal share of their row, were these.
+
+* Drift: V_ref at 70 C read 1 mV low after 1 ms, and the drift read 114.7
+  against 96.1 ppm/C. Settling at ss and 70 C takes about 2 ms, because
+  V_ref recovers slowly after the power-up hold at 2.57 V.
+* Line regulation: V_ref at 1.2 V was still creeping at 1.5 ms (0.689
+  against 0.431 %/V).
+* Power-up: V_ref at 400 us was 1.3 mV above its value at 1.2 ms.
+* Trim hold: at ss and 70 C the held V_Lim at 1.3 ms read 3.4 mV under the
+  value at 3.3 ms.
+
+The drift and core drift benches now read V_ref at 2 ms, the trim hold at
+2.1 to 2.2 ms, the power-up bench its final V_ref at 1.15 to 1.2 ms, and
+line regulation holds 1.2 V until 3.5 ms and reads 2.0 V at 4.4 ms. After
+the change the drift at ss_cold read 93.7 ppm/C and the line regulation
+0.424 %/V (single-corner runs of commit b6659a8). The clamp, load
+regulation, ripple, quiescent, slow ramp, step, release and ready-hold
+figures moved by under 1 mV.
 
 5 Layout of the core
 ====================
