@@ -326,7 +326,7 @@ stage off VREC through a series switch and lifts X through a weak source
 into the idle clamp, so the loop restarts from idle and nothing fights the
 pull-down. With the fix, all 30 trim samples at tt held 1.979 to 2.013 V and
 all 30 ripple samples stayed under 0.2 mV peak to peak (single-bench
-signoff sim runs of commit b6659a8 with the new amplifier). The release dip
+signoff sim runs of commit e72afed). The release dip
 fell to 308, 396 and 309 mV (tt, ss, -20 C, ff, 70 C), still over the
 project's 100 mV.
 
@@ -349,7 +349,8 @@ at tt. Neither was kept.
 
 Fix: one reference unit feeds the comparator tail at all times, so the tail
 rests near its working level and moves little when the comparator starts.
-The powerup bench then gave 126, 60 and 76 us (ss, -20 C, tt, ff, 70 C).
+The powerup bench then gave 126, 60 and 76 us (ss, -20 C, tt, ff, 70 C;
+single-corner runs of commit e72afed).
 
 4 Benches
 =========
