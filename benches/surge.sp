@@ -23,12 +23,14 @@ save v(vrec) v(xdut.vref) i(vsense) v(xdut.ready)
 * ----------------------------------------------------------------------------
 foreach vstart 0 0.9
   alter Vstart dc = $vstart
-  tran 0.05u 320u 0 0.1u
+  tran 0.05u 1.2m 0 0.1u
   meas tran vrec_start find v(vrec) at=20u
-  meas tran vpeak max v(vrec) from=20u to=320u
+  meas tran vpeak max v(vrec) from=20u to=1.2m
   meas tran vend avg v(vrec) from=300u to=320u
   echo "vrec_start = $&vrec_start"
-  meas tran vref avg v(xdut.vref) from=300u to=320u
+
+* settled V_ref, long after READY and the return to regulation
+  meas tran vref avg v(xdut.vref) from=1.15m to=1.2m
   echo "vref = $&vref"
   echo "vrec_end = $&vend"
   echo "vrec_peak = $&vpeak"

@@ -80,7 +80,7 @@ XMNK   GATE   nbias  sink   VSS    sky130_fd_pr__nfet_g5v0d10v5 W=50   L=1   as=
 * near 3 V and nbias overshoots to about 0.9 V, so MNK would take the coarse
 * clamp's current and V_rec would rise past 3 V.
 XMNS   sink   run    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ switch, mV drop at 1 uA
-XCC    x      zero   sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                          $ 1 pF
+XCC    x      zero   sky130_fd_pr__cap_mim_m3_1 W=27 L=27                                                          $ 1.5 pF, 50 deg at 10 uA at ff, -20 C
 XRZ    zero   GATE   VSS    sky130_fd_pr__res_high_po_0p35 L=40                                                  $ 41 kOhm near 1/gm2
 
 * --------------------------------------------------------------------------
