@@ -10,9 +10,9 @@ CROSSING_CORNERS := ss_cold_strong ff_hot_weak ss_hot ff_cold_strong \
                     tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := powerup clamp loop surge
 
-.PHONY: all cases layout plot typical bench crossings test pytest signoff clean
+.PHONY: all cases layout extracted plot typical bench crossings test pytest signoff clean
 
-all: cases layout
+all: cases extracted
 
 # generated test sweeps, written again from their script
 cases:
@@ -21,6 +21,13 @@ cases:
 # drawn core, and its picture in doc/
 layout:
 	$(PYTHON) layout/rivclamp_core.py build/gds/rivclamp_core.gds
+
+# Magic's netlist of the core, and the same with the reference diode's
+# junction as drawn, on which the macro is simulated
+extracted: layout
+	signoff extract signoff/rivclamp_core.toml rivclamp_core
+	$(PYTHON) -m rivclamp.drawndiode --write build/extracted/rivclamp_core.spice \
+		build/extracted/rivclamp_core_drawn.spice
 
 plot: layout
 	$(PYTHON) layout/plot_core.py build/gds/rivclamp_core.gds doc/core_layout.png

@@ -462,28 +462,43 @@ and everything in it were raised by 1.6 um.
 5.4 Reference diode junction counted one and a half times
 ---------------------------------------------------------
 
-Magic extracts the reference diode, whose source and drain are one net, with
-as = 0.58 um2 and ps = 5.16 um on its source and ad = 0.29 um2 and pd = 2.58 um
-on its drain, so the junction of one strip is counted twice. The drawn diode
-has two strips of 0.29 um by 1 um, as the schematic states. The same fault of
-Magic's per-terminal accounting for a device with source and drain tied is
-reported as issue 237 of Magic's repository. The coredrift bench at tt gave
-the figures below at 27 C on the schematic and on the netlist that
-`signoff extract` wrote.
+Magic extracts the reference diode, whose source, gate and drain are one net,
+with as = 0.58 um2 and ps = 5.16 um on its source and ad = 0.29 um2 and
+pd = 2.58 um on its drain. The source already holds both drawn strips of
+0.29 um by 1 um, so one strip is counted twice. The same fault of Magic's
+per-terminal accounting for a device with source and drain tied is reported
+as issue 237 of Magic's repository ("Unexpected extraction"). On that netlist
+V_D reads 45 mV low, V_ref 22 mV low, and the core drifts 167 ppm/C at ss,
+-20 C, against 150 ppm/C.
 
-========================  =========  =========
-Figure                    Schematic  Extracted
-========================  =========  =========
-V_ref                     0.7722 V   0.7503 V
-V_D of the diode          0.4725 V   0.4281 V
-Drift, -20 to 70 C        54.5 ppm/C 115.3 ppm/C
-========================  =========  =========
+The layout is left as drawn. ``make extracted`` writes Magic's netlist and a
+copy in which the diode's source area and perimeter are split evenly over
+source and drain (rivclamp.drawndiode), and the macro is simulated on that
+copy. The core's configuration keeps Magic's netlist, so core_vref_drift
+stays open with a reason that names the tool, and core_vref_drift_drawn runs
+the same bench on the mended netlist. The figures below are at tt, 27 C, from
+``signoff sim signoff/rivclamp_core.toml corecompare --corner tt`` (with
+``--schematic`` for the first column, and on the mended netlist for the
+third) and from the clamp bench of the macro at tt, all at commit 1cbbada
+with the changes of this note.
 
-With the diode's as and ps in the extracted netlist set back to the drawn
-0.29 um2 and 2.58 um, V_ref came out within 1 mV of the schematic, so the
-rest of the extraction agrees. The layout is left as drawn, and the
-extracted drift stays under the 150 ppm/C limit at every corner (131.4 ppm/C
-at ss_cold).
+=========================  =========  ===============  ================
+Figure                     Schematic  Magic's netlist  Diode as drawn
+=========================  =========  ===============  ================
+V_D of the diode           0.4725 V   0.4276 V         0.4726 V
+V_ref                      0.7722 V   0.7500 V         0.7728 V
+Sampler ratio at DC        0.38882    0.38882          0.38882
+Sampler ratio at 100 kHz   0.3566     0.3684           0.3683
+V_Lim at code 8            1.9979 V   not run          1.9998 V
+=========================  =========  ===============  ================
+
+The sampler's ratio at 100 kHz rises by 3 % on the extracted netlist, where
+the p-well junctions and the wiring add to the divider's lower plates. At
+ss, -20 C, the core on the mended netlist drifts 77.4 ppm/C
+(core_vref_drift_drawn) and the macro 87.5 ppm/C (vref_drift). On Magic's
+own netlist V_Lim at code 8 falls to 1.88 V at ss, -20 C, and at 70 C the
+amplifier runs out of headroom, so V_rec fell to 1.70 V and vref_drift read
+525 ppm/C in the drift bench.
 
 5.5 Core over its area goal
 ---------------------------
@@ -496,6 +511,11 @@ W = 8 um, and the corridor of met1 lines on the left edge is 5 um wide. The
 merged sampler has 185 fingers of W = 5 um in eight p-wells and two dummies,
 which fold into four rows of cells above the array and add 2,070 um2. The
 two trim units are 46 um and 33 um long, so no three rows hold the stack.
+
+The core was redrawn on a new floorplan for the READY rework and the
+top-plate divider (commit 88e7392). The logic of the READY section stands on
+pairs of facing rows beside the mirror array, and the core measures
+4,640 um2 in the LVS run of the core's configuration.
 
 5.6 Trim risers of one net too close
 ------------------------------------
