@@ -164,3 +164,68 @@ own.
      - Every bench solves R_s for the measured shunt current and prints no
        figure unless that current is within 1 % of the row's value.
      - clamp, loadreg, ripple, loop, release and trim benches
+
+4 Review of the whole macro
+===========================
+
+The review of the landed macro at typical found six more cases. Each is
+answered by a change in the design and kept as a row, a run or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 31 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The sampler's 13 units at V_GS = 0.15 V held 13,900 um2 of gate,
+       three quarters of the macro, and would have made the core several
+       times its area budget.
+     - serious
+     - Eight lvt units of W = 5 um fingers and L = 0.5 um, each in its own
+       p-well inside one deep n-well at VREC, with the tap at three of
+       eight and a fixed divider on the units' top plates.
+     - trim (30 samples), clamp, quiescent and loop benches; area goal of
+       the core
+   * - 16
+     - The surge bench fed each corner's own V_oc, so at ss, -20 C the
+       field never passed 2.6 V, while the coarse clamp's level rests on
+       PMOS thresholds that are highest there.
+     - serious
+     - The surge bench runs at the crossing of slow, cold and a 5.0 V field,
+       and the case is kept as rows at vdd = 5.0 V.
+     - crossing runs; surge_peak_strong, surge_recovery_strong and
+       ready_vref_surge_strong
+   * - 17
+     - READY rose while V_ref was 9 % low in one bench, and a fast rise of
+       V_rec by about 1 V reset it.
+     - moderate
+     - READY is asserted by a timer that restarts on every start-up kick
+       and on loss of headroom, and a hold keeps the start-up off while
+       READY is high.
+     - ready_vref_powerup, ready_vref_slowramp, ready_vref_surge and
+       ready_hold
+   * - 18
+     - A trip of the fast turn-off while the excess persists could start a
+       relaxation cycle, and no row looked at the loop under mismatch.
+     - moderate
+     - The turn-off trips at four times the VREF-side current and cuts the
+       second stage off VREC, so a trip cannot start a cycle.
+     - limit_cycle_mismatch (ripple bench, 30 samples at typical)
+   * - 19
+     - When the excess ends, the turn-off comparator grounds GATE while C_c
+       drags X low, so the second stage crowbars tens of uA for the rest
+       of the dip, and the release row misses after three attempts.
+     - serious
+     - Not built yet. An output stage whose pull-down grows with the error
+       is planned once the specification is built.
+     - release_undershoot, open with its figures in signoff/pending
+   * - 20
+     - The loop bench imported the ngspice runner, point parser and servo
+       source from the trim bench.
+     - minor
+     - One module, rivclamp.ngspice, serves every command bench.
+     - tests/test_ngspice.py

@@ -82,7 +82,29 @@ Rows marked own belong to the project and are not locked. Everything not
 met, and every part of the specification not built yet, is listed in
 `signoff/pending`, which CI prints.
 
-## 4 Use
+## 4 Drawn core
+
+The reference and the sampler with its trim switches form rivclamp_core, which
+is drawn by one klayout.db script, `layout/rivclamp_core.py`, and built by
+`make all` into `build/gds/rivclamp_core.gds`. The core measures 57.36 um by
+80.89 um (4,640 um2). The halving pair, the sampler units and the
+self-cascode stacks sit in isolated p-wells inside one deep n-well at VREC,
+and the reference diode's n-well at VSS lies outside it. The MIM capacitors
+of the V_ref filter, the divider and the READY timer are placed over the
+devices.
+
+![rivclamp_core](doc/core_layout.png)
+
+`signoff/rivclamp_core.toml` signs off the core alone: DRC in the kit's
+KLayout deck and in Magic's rules, LVS, and its drift on Magic's
+capacitance-only extraction. Magic counts one of the two drawn strips of the
+reference diode twice, because the diode's source and drain are one net, so
+`make extracted` also writes a copy of Magic's netlist with that one device
+set back to its drawn junction, and the macro's configuration simulates
+every bench on that copy. The comparison of schematic and extracted figures
+is kept in the design failure notes, Section 5.4.
+
+## 5 Use
 
 The project needs ngspice 45, Python 3.11 with the packages of
 `requirements.txt`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
@@ -97,13 +119,15 @@ make test       # unit tests, then signoff run on each configuration in signoff/
 
 One bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; `rivclamp.spice` is the top level |
 | benches | plain ngspice decks, one per bench of the sign-off configuration, and `rectifier.sp`, the rectifier bench model with its current servo |
-| rivclamp | trim routine and the two command benches (trim, loop) |
+| rivclamp | trim routine, ngspice runner, the command benches (trim, loop, core comparison, drawn-diode runs) |
+| layout | the core's layout script and its picture |
+| crossings | configuration of the crossing corners, run outside CI with `make crossings` |
 | tests | unit tests; `tests/cases` holds the inputs they read, written by `make_cases.py` |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | plan review table and design failure notes |
+| doc | plan review table, design failure notes, crossing runs and the layout picture |
