@@ -128,9 +128,9 @@ XCVP  VREF          ptat                                      sky130_fd_pr__cap_
 * --------------------------------------------------------------------------
 
 * READY is asserted when a timer has run with V_rec clear of V_ref. On the
-* 20 us ramp it rises 184 us (tt), 217 us (ss, -20 C) and 138 us (ff, 70 C)
-* after the ramp starts. The timer restarts whenever the start-up kick fires
-* or V_rec falls below the headroom check. No current in the reference
+* 20 us ramp it rises 212 us (tt), 266 us (ss, -20 C), 144 us (ff, 70 C) and
+* 546 us (ss, 70 C) after the ramp starts. The timer restarts whenever the
+* start-up kick fires or V_rec falls below the headroom check. No current in the reference
 * settles ahead of V_ref, which still moves by several percent for tens of
 * microseconds after the loop current is final, so READY waits for time.
 
@@ -150,7 +150,9 @@ XNHI  headroom_n    headroom      VSS           VSS           sky130_fd_pr__nfet
 * would then run past the surge window there. The main current comes from a
 * stack of three W=0.42 L=20 thick-oxide NMOS driven by the self-cascode gate node, which
 * sits one top V_GS above V_ref and so gives a strong-inversion current that
-* moves by under 30 % across the corners. It flows only before READY. A
+* moves by under 30 % across the corners. At ss, 70 C the unit falls to
+* 0.33 nA, gate sits only 0.22 V above the stack threshold and the stack
+* carries a quarter of its typical current. It flows only before READY. A
 * small share of a unit is added so that the timer is shorter at ff, 70 C.
 XPFD  flat_mirror   flat_mirror   VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=4     L=1    as=1.16   ad=1.16   ps=8.58   pd=8.58           $ mirror input
 XNF1  flat_mirror   gate          flat1         VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=20   as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ about 40 nA
@@ -163,7 +165,7 @@ XPTU  timer_feed    VBP           VREC          VREC          sky130_fd_pr__pfet
 XPTS  timer         headroom_n    timer_feed    VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ switch
 
 * timer
-XCT   timer         VSS                                       sky130_fd_pr__cap_mim_m3_1    W=18    L=18                                                   $ 0.67 pF
+XCT   timer         VSS                                       sky130_fd_pr__cap_mim_m3_1    W=23    L=23                                                   $ 1.1 pF
 XNTK  timer         kick_n        VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ restart while kick is low
 XNTH  timer         headroom_n    VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ restart without headroom
 XPKI  kick_n        kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ logic
@@ -171,11 +173,15 @@ XNKI  kick_n        kick          VSS           VSS           sky130_fd_pr__nfet
 
 * output
 * The first inverter is starved to one unit because the timer crosses its
-* threshold slowly. Three more stages give READY a sharp edge, which the
-* amplifier answers within a microsecond by kicking VREF.
+* threshold slowly. XNI1 is wide so that it trips deep in weak inversion,
+* near 0.5 V at tt. Its threshold then falls with temperature and with the
+* unit, which shortens the timer at ss, 70 C against tt, and the larger
+* timer capacitor restores the delay at tt. Three more stages give READY a
+* sharp edge, which the amplifier answers within a microsecond by kicking
+* VREF.
 XPIS  starve        VBP           VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=2     L=15   as=0.58   ad=0.58   ps=4.58   pd=4.58           $ crowbar limit, unit
 XPI1  ready_n       timer         starve        VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
-XNI1  ready_n       timer         VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=4    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ threshold near 0.7 V
+XNI1  ready_n       timer         VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=4     L=1    as=1.16   ad=1.16   ps=8.58   pd=8.58           $ threshold near 0.5 V
 XPH   ready_n       kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ holds READY low before VBP exists
 XPI2  ready_a       ready_n       VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
 XNI2  ready_a       ready_n       VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
