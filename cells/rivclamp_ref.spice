@@ -130,9 +130,10 @@ XCVP  VREF          ptat                                      sky130_fd_pr__cap_
 * READY is asserted when a timer has run with V_rec clear of V_ref. On the
 * 20 us ramp it rises 212 us (tt), 266 us (ss, -20 C), 144 us (ff, 70 C) and
 * 546 us (ss, 70 C) after the ramp starts. The timer restarts whenever the
-* start-up kick fires or V_rec falls below the headroom check. No current in the reference
-* settles ahead of V_ref, which still moves by several percent for tens of
-* microseconds after the loop current is final, so READY waits for time.
+* start-up kick fires or V_rec falls below the headroom check. No current in
+* the reference settles ahead of V_ref, which still moves by several percent
+* for tens of microseconds after the loop current is final, so READY waits
+* for time.
 
 * headroom check
 * The unit reaches node headroom only while V_rec exceeds V_ref by a PMOS
