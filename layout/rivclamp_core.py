@@ -862,9 +862,11 @@ def island(canvas, x, y):
 # of diffusions (x offset, W, gates, strips), tap rails and channels. A row
 # turns its gate bars and its other strips towards its channel and its
 # sources towards its rail. Devices that share a strip share a diffusion.
+# XNI1 is two fingers of W = 2 um beside XNHC, in the tallest n row, because
+# a taller lower row would push the upper rows into the sampler.
 LOGIC = [
     ("channel",),
-    ("row", "n", [(0.0, 0.42, [(4.0, "timer"), (4.0, "VSS")], ["ready_n", "VSS", "kick"]),
+    ("row", "n", [(4.29, 0.42, [(4.0, "VSS")], ["VSS", "kick"]),
                   (9.22, 0.42, [(1.0, "kick")], ["VSS", "kick_n"])]),
     ("rail", "p"),
     ("row", "n", [(0.0, 1.0, [(1.0, "ready_n"), (1.0, "ready_a")], ["ready_a", "VSS", "ready_b"]),
@@ -882,7 +884,8 @@ LOGIC = [
                    ["flat3", "flat_enable", "VSS", "timer"])]),
     ("rail", "p"),
     ("row", "n", [(0.0, 2.0, [(1.0, "bias")], ["headroom_low", "headroom"]),
-                  (1.93, 2.0, [(1.0, "bias")], ["headroom_low", "headroom"])]),
+                  (1.93, 2.0, [(1.0, "bias")], ["headroom_low", "headroom"]),
+                  (3.86, 2.0, [(1.0, "timer")] * 2, ["ready_n", "VSS", "ready_n"])]),
     ("channel",),
     ("row", "p", [(0.0, 2.0, [(1.0, "flat_mirror")] * 2, ["VREC", "flat_mirror", "VREC"]),
                   (3.22, 2.0, [(2.0, "VBP")], ["kick", "VREC"]),
@@ -1384,21 +1387,22 @@ def build(path, cell="rivclamp_core"):
     island(canvas, xcv_x - 1.45, y)
     # timer and kick on one VSS plate over the array
     canvas.box("met3", xcv_x, 19.28, 29.4, 26.48)
-    canvas.box("met3", 0, 26.48, 29.4, 44.76)
-    timer_top = mim(canvas, 0.14, 26.62, 18.0)
-    kick_top = mim(canvas, 18.98, 34.62, 10.0)
-    for net, x, y_strap, plate_x in (("timer", 31.8, 31.6, timer_top.right - 1.0),
-                                      ("kick", 32.6, 33.7, 28.5)):
+    canvas.box("met3", 0, 26.48, 29.4, 49.76)
+    canvas.box("met3", 23.84, 39.48, 34.12, 49.76)
+    timer_top = mim(canvas, 0.14, 26.62, 23.0)
+    kick_top = mim(canvas, 23.98, 39.62, 10.0)
+    for net, x, y_strap in (("timer", 31.8, 31.6), ("kick", 32.6, 33.7)):
         if net == "kick":
-            canvas.box("met4", plate_x - 0.2, y_strap - 0.2, plate_x + 0.2, kick_top.bottom + 1.0)
-        canvas.box("met4", plate_x, y_strap - 0.2, x + 0.2, y_strap + 0.2)
+            canvas.box("met4", x - 0.2, y_strap - 0.2, x + 0.2, kick_top.bottom + 1.0)
+        else:
+            canvas.box("met4", timer_top.right - 1.0, y_strap - 0.2, x + 0.2, y_strap + 0.2)
         via3(canvas, x, y_strap)
         canvas.box("met3", x - 0.25, min(y_strap, band_levels[net]) - 0.25, x + 0.25,
                    max(y_strap, band_levels[net]) + 0.25)
         via2(canvas, x, band_levels[net])
         router.extend(net, band_levels[net], x)
     # divider: XCB on VSS and XCT on VREC, VSAMP on both top plates
-    canvas.box("met3", 27.6, 44.76, 28.58, top - DIVIDER_LOW - 0.28)
+    canvas.box("met3", 27.6, 49.76, 28.58, top - DIVIDER_LOW - 0.28)
     canvas.box("met3", 0, top - DIVIDER_LOW - 0.28, DIVIDER_LOW + 0.28 + PLATE_TAB, top)
     low_top = mim(canvas, 0.14, top - DIVIDER_LOW - 0.14, DIVIDER_LOW)
     xct_x = DIVIDER_LOW + 0.28 + PLATE_TAB + 1.2 + 0.5 + 1.2
