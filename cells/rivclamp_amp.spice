@@ -194,11 +194,16 @@ XMHZ   zero   hold   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=10   L=0.5 as=
 * Coarse clamp
 * --------------------------------------------------------------------------
 
-* Two PMOS drops from VREC to GATE, enabled while READY is low. They work
-* into R_z and MHZ, so GATE sits near 41 kOhm times their current.
-XMCS   coarse1 late   VREC   VREC   sky130_fd_pr__pfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ switch
-XMCD1  coarse2 coarse2 coarse1 coarse1 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 as=5.8  ad=5.8    ps=40.58  pd=40.58   $ 2.75 V at 1.3 mA excess, ff 70 C
-XMCD2  GATE   GATE   coarse2 coarse2 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 as=5.8    ad=5.8    ps=40.58  pd=40.58   $ matches MCD1
+* Two thick NMOS drops from VREC to VSS sense V_rec, and their current is
+* mirrored twelve times into GATE while READY is low. GATE is kept out of the
+* sensing path because the shunt threshold and two stacked thick PMOS
+* thresholds all rise at ss, -20 C, where that clamp held V_rec at 3.41 V.
+XMCS   coarse1 late    VREC    VREC    sky130_fd_pr__pfet_g5v0d10v5 W=4    L=0.5 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ switch
+XMCD1  coarse1 coarse1 coarse2 coarse2 sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ own p-well, 2.72 V at ss, -20 C
+XMCD2  coarse2 coarse2 VSS     VSS     sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ matches MCD1
+XMCM   coarse3 coarse2 VSS     VSS     sky130_fd_pr__nfet_g5v0d10v5 W=1    L=4   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ copy of MCD2
+XMCP   coarse3 coarse3 VREC    VREC    sky130_fd_pr__pfet_g5v0d10v5 W=1    L=1   as=0.29   ad=0.29   ps=2.58   pd=2.58    $ mirror unit
+XMCO   GATE    coarse3 VREC    VREC    sky130_fd_pr__pfet_g5v0d10v5 W=12   L=1   as=3.48   ad=3.48   ps=24.58  pd=24.58   $ 12 units, shunt at 5 uA from 2.30 V at ff, 70 C
 
 * release delay
 * Node late follows READY up through one reference unit, so the clamp lets go
