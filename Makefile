@@ -52,6 +52,7 @@ crossings:
 			tail -n 3 build/crossings/$$bench.$$corner.log; \
 		done; \
 	done
+	$(PYTHON) crossings/table.py build/crossings
 
 test: pytest signoff
 

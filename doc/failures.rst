@@ -53,7 +53,7 @@ READY rose 250 us after a 20 us ramp at tt and 850 us at ss, -20 C, because a
 (ff, 70 C), with V_ref within 0.1 % of its final value at that moment.
 
 1.4 Drift and slow settling at ss, -20 C
----------------------------------------
+----------------------------------------
 
 In the full signoff run of commit d653c66 the reference drifted 193.3 ppm/C
 at ss, -20 C (limit 150), and V_ref took 222.8 us to settle within 1 %
@@ -139,6 +139,55 @@ tt, 2 to 3 V). It was not kept. It moved V_ref by -1 %, raised vref_drift at
 tt from 56 to 84 ppm/C, and in the drift bench at ss_cold it gave 198 ppm/C.
 A cascode on the diode feed alone still gave 186 ppm/C there (scratch decks
 of the drift bench, outside CI).
+
+1.8 READY late at ss, 70 C
+--------------------------
+
+The timer stack XNF1 to XNF3 is driven from the self-cascode gate node, one
+top V_GS above V_ref. At ss, 70 C (the slow, hot crossing) the reference's
+loop current falls to 0.33 nA, 6.7 times below tt, and gate sits only 0.22 V
+above the stack's threshold, so the stack carries a quarter of its typical
+current and READY rose at 573 us on the power-up ramp. A sweep of the stack's
+geometry from W = 0.42 to 10 um and L = 1 to 20 um left every variant at 21
+to 28 % of its typical current there. XNI1 was widened to W = 4 um, L = 1 um,
+so that the first inverter trips deep in weak inversion near 0.5 V, and the
+timer capacitor was raised to 1.1 pF to hold the delay at tt (commit
+923ecc3). READY now rises at 212 us (tt) and 546 us (ss, 70 C) on the
+schematic. The rest of the miss is the reference's own speed at that corner:
+with an ideal 4 nA added to the timer, READY rose at 132 us, but V_ref took
+281 us to settle within 1 %. The slow, hot crossing stays open in
+signoff/pending.
+
+1.9 READY on the extracted core at ss, -20 C
+--------------------------------------------
+
+The macro on the extracted core misses three READY cases at ss, -20 C that
+the schematic core met (full signoff run and single surge and slow-ramp runs
+of commit 96b41a4).
+
+With V_rec held at 0.9 V the reference is dead, and VREF floats at a level
+that only leakage sets: 0.584 V on the schematic and 0.766 V on the extracted
+core, while every other node of the reference agrees within 35 mV. When the
+field arrives the start-up injection lifts VREF by about 0.19 V in both,
+which lands near the final value on the schematic and at 0.96 V on the
+extracted core. The overshoot decays through nanoamps, and READY at 283 us
+finds V_ref 3.4 % high (ready_vref_surge).
+
+The extracted core's timer runs about 17 % slower than the schematic's, and
+READY rose at 317 us from V_rec = 0 (226 to 239 us for both starts on the
+schematic), so V_rec was still at 2.49 V at 300 us (surge_recovery). The
+timer node carries only 70 fF of wiring against its 1.1 pF, and the cause of
+the slower charge is not found yet.
+
+On the 1 ms ramp V_ref was still rising, 3 % above its settled value, when
+READY rose at 941 us with V_rec at 2.4 V (ready_vref_slowramp, 2.23 %).
+Node ptat, which sits behind tens of megaohms at this corner, carries 61 fF
+of wiring to node tail, which follows V_rec, and 62 fF to VREF. Whether that
+coupling slows V_ref is not measured yet.
+
+None of the three is mended. The rows stay open in signoff/pending with
+their figures. A start that does not depend on the dead state of VREF, and a
+timer that keeps its schematic delay after extraction, are needed.
 
 2 Sampler
 =========
@@ -281,7 +330,7 @@ current, so that the loop resumes where it was, and to give the pull-down a
 minimum on-time.
 
 3.7 Relaxation cycle after a false turn-off under mismatch
----------------------------------------------------------
+----------------------------------------------------------
 
 A full signoff run of the tree with the reference of note 1.4 and the first
 comparator loads (run before commit 44ba3ee, not committed on its own) found
@@ -351,6 +400,28 @@ Fix: one reference unit feeds the comparator tail at all times, so the tail
 rests near its working level and moves little when the comparator starts.
 The powerup bench then gave 126, 60 and 76 us (ss, -20 C, tt, ff, 70 C;
 single-corner runs of commit e72afed).
+
+3.9 Coarse clamp level under a strong field at ss, -20 C
+--------------------------------------------------------
+
+The coarse clamp stacked two thick PMOS drops on top of GATE, so its level
+carried the shunt threshold as well, and all three are highest at ss,
+-20 C. Under a 5.0 V field V_rec was held at 3.41 V until READY, against
+2.78 V at ff, 70 C, and when the hold was released V_rec fell by 1.4 V in
+under a microsecond and the amplifier's input gates pulled VREF down by
+about 50 mV. The clamp now senses V_rec with two thick NMOS drops to VSS and
+mirrors their current twelve times into GATE (commit 7482f6e). It holds
+2.73 V at ss, -20 C and lets the shunt reach 5 uA only above 2.30 V at ff,
+70 C. Between the hold's release and node late the mirror still feeds about
+2 uA into GATE, and V_rec steps up by about 0.3 V when late lets go at ss,
+-20 C from a 0.9 V start. No row fails on it, and it is not yet mended.
+
+3.10 Phase margin at ff, -20 C under a strong field
+---------------------------------------------------
+
+The loop bench at the fast, cold crossing with a 5.0 V field gave 42.1 deg
+at 10 uA with C_c = 1 pF. C_c was raised to 1.5 pF (commit 1cbbada), which
+gave 50.5 deg there and 84.7 deg at tt in single-corner loop runs.
 
 4 Benches
 =========
