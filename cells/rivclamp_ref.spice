@@ -146,6 +146,7 @@ XNHL  headroom_low  half          VSS           VSS           sky130_fd_pr__nfet
 XPHI  headroom_n    headroom      VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ logic
 XNHI  headroom_n    headroom      VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ logic
 
+
 * timer current
 * A unit current is three times lower at ss, -20 C than at tt, and the timer
 * would then run past the surge window there. The main current comes from a
@@ -166,7 +167,7 @@ XPTU  timer_feed    VBP           VREC          VREC          sky130_fd_pr__pfet
 XPTS  timer         headroom_n    timer_feed    VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ switch
 
 * timer
-XCT   timer         VSS                                       sky130_fd_pr__cap_mim_m3_1    W=23    L=23                                                   $ 1.1 pF
+XCT   timer         VSS                                       sky130_fd_pr__cap_mim_m3_1    W=20    L=20                                                   $ 0.83 pF
 XNTK  timer         kick_n        VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ restart while kick is low
 XNTH  timer         headroom_n    VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ restart without headroom
 XPKI  kick_n        kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ logic
