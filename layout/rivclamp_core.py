@@ -1389,7 +1389,7 @@ def build(path, cell="rivclamp_core"):
     canvas.box("met3", xcv_x, 19.28, 29.4, 26.48)
     canvas.box("met3", 0, 26.48, 29.4, 49.76)
     canvas.box("met3", 23.84, 39.48, 34.12, 49.76)
-    timer_top = mim(canvas, 0.14, 26.62, 23.0)
+    timer_top = mim(canvas, 0.14, 26.62, 20.0)
     kick_top = mim(canvas, 23.98, 39.62, 10.0)
     for net, x, y_strap in (("timer", 31.8, 31.6), ("kick", 32.6, 33.7)):
         if net == "kick":
