@@ -128,8 +128,10 @@ XCVP  VREF          ptat                                      sky130_fd_pr__cap_
 * --------------------------------------------------------------------------
 
 * READY is asserted when a timer has run with V_rec clear of V_ref. On the
-* 20 us ramp it rises 212 us (tt), 266 us (ss, -20 C), 144 us (ff, 70 C) and
-* 546 us (ss, 70 C) after the ramp starts. The timer restarts whenever the
+* 20 us ramp it rises 205 us (tt), 273 us (ss, -20 C), 132 us (ff, 70 C) and
+* 506 us (ss, 70 C) after the ramp starts, on the extracted core. The
+* extracted timer charges about a sixth slower than the schematic's, so the
+* capacitor is sized on the extracted core. The timer restarts whenever the
 * start-up kick fires or V_rec falls below the headroom check. No current in
 * the reference settles ahead of V_ref, which still moves by several percent
 * for tens of microseconds after the loop current is final, so READY waits
@@ -177,8 +179,8 @@ XNKI  kick_n        kick          VSS           VSS           sky130_fd_pr__nfet
 * The first inverter is starved to one unit because the timer crosses its
 * threshold slowly. XNI1 is wide so that it trips deep in weak inversion,
 * near 0.5 V at tt. Its threshold then falls with temperature and with the
-* unit, which shortens the timer at ss, 70 C against tt, and the larger
-* timer capacitor restores the delay at tt. Three more stages give READY a
+* unit, which shortens the timer at ss, 70 C against tt, and the timer
+* capacitor sets the delay at tt. Three more stages give READY a
 * sharp edge, which the amplifier answers within a microsecond by kicking
 * VREF.
 XPIS  starve        VBP           VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=2     L=15   as=0.58   ad=0.58   ps=4.58   pd=4.58           $ crowbar limit, unit

@@ -68,7 +68,7 @@ bench model's open-circuit voltage.
 2 Figures
 =========
 
-All figures below come from one ``make crossings`` run of commit 96b41a4
+All figures below come from one ``make crossings`` run of commit ce498d9
 (``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` for each
 bench and crossing). The tables were written by crossings/table.py from the
 logs of that run. Where a bench gives two values, they are the starts from
@@ -91,44 +91,44 @@ powerup_shunt (at most 5 uA).
      - V_ref error at READY (%)
      - shunt below 1.7 V (uA)
    * - ss_cold_strong
-     - 108.9
-     - 353.2
-     - 0.33
+     - 109.0
+     - 273.3
+     - 0.93
      - 0.20
    * - ff_hot_weak
-     - 172.0
-     - 169.2
-     - 0.13
+     - 134.0
+     - 132.0
+     - 0.03
      - 0.80
    * - ss_hot
-     - 700.6
-     - 686.6
-     - 1.62
-     - 572.34
+     - 517.8
+     - 506.2
+     - 1.48
+     - 561.34
    * - ff_cold_strong
      - 36.4
-     - 95.8
-     - 0.62
-     - 0.31
+     - 78.2
+     - 0.61
+     - 0.68
    * - tt_passives_high
-     - 66.6
-     - 296.4
-     - 0.38
+     - 66.7
+     - 227.4
+     - 0.13
      - 0.25
    * - tt_passives_low
-     - 131.3
-     - 237.4
-     - 0.30
+     - 133.0
+     - 182.6
+     - 0.25
      - 0.33
    * - ss_cold_passives_low
-     - 312.0
-     - 279.0
-     - 0.29
-     - 0.29
+     - 223.1
+     - 217.0
+     - 1.37
+     - 0.30
    * - ff_hot_passives_high
-     - 211.4
-     - 208.6
-     - 0.02
+     - 163.2
+     - 161.0
+     - 0.04
      - 0.81
 
 2.2 Sampler and core
@@ -144,26 +144,26 @@ V_rec at 2 mA. clamp_full allows 1.70 to 2.40 V.
      - V_Lim at 100 uA (V)
      - V_rec at 2 mA (V)
    * - ss_cold_strong
+     - 1.9354
      - 1.9351
-     - 1.9350
    * - ff_hot_weak
-     - 2.0485
+     - 2.0486
      - 2.0487
    * - ss_hot
-     - 1.8315
-     - 1.9152
+     - 1.8664
+     - 1.9210
    * - ff_cold_strong
      - 2.0745
      - 2.0746
    * - tt_passives_high
-     - 1.9995
      - 1.9999
+     - 2.0000
    * - tt_passives_low
-     - 1.9999
-     - 1.9999
+     - 1.9998
+     - 2.0000
    * - ss_cold_passives_low
-     - 1.9356
-     - 1.9349
+     - 1.9359
+     - 1.9348
    * - ff_hot_passives_high
      - 2.0486
      - 2.0487
@@ -188,7 +188,7 @@ three excess currents (10 uA, 100 uA and 2 mA). The limits are 45 deg and
      - 76.8
      - 50.0
    * - ss_hot
-     - loop bench failed: 10ua: the operating point has vrec = 1.9029 V, the settled transient 1.8876 V
+     - loop bench failed: 10ua: the operating point has vrec = 1.9029 V, the settled transient 1.8957 V
      - 
    * - ff_cold_strong
      - 48.9
@@ -197,7 +197,7 @@ three excess currents (10 uA, 100 uA and 2 mA). The limits are 45 deg and
      - 87.0
      - 53.5
    * - tt_passives_low
-     - 84.7
+     - 84.6
      - 52.8
    * - ss_cold_passives_low
      - 79.0
@@ -223,45 +223,45 @@ allows 3.0 V, surge_recovery 1.90 to 2.10 V at 300 us, and ready_vref_surge
      - READY (us)
      - V_ref error at READY (%)
    * - ss_cold_strong
-     - 2.735
-     - 2.058 to 2.213
-     - 268.5 to 305.6
-     - 4.11
+     - 2.736
+     - 1.938 to 2.018
+     - 202.5 to 235.7
+     - 6.41
    * - ff_hot_weak
      - 2.481
-     - 2.048 to 2.048
-     - 164.1 to 164.9
-     - 0.70
+     - 2.049
+     - 127.9 to 128.6
+     - 0.37
    * - ss_hot
      - 2.546
      - 2.546 to 2.546
-     - 586.0 to 607.7
-     - 4.90
+     - 426.9 to 445.2
+     - 4.99
    * - ff_cold_strong
-     - 2.694
-     - 2.074
-     - 93.6 to 95.2
-     - 0.41
+     - 2.707
+     - 2.075
+     - 77.1 to 78.8
+     - 0.40
    * - tt_passives_high
-     - 2.570
-     - 1.975 to 1.981
-     - 266.1 to 275.9
-     - 1.17
+     - 2.567
+     - 1.970 to 1.975
+     - 202.3 to 212.0
+     - 1.45
    * - tt_passives_low
      - 2.664
-     - 1.955 to 1.958
-     - 210.3 to 217.4
-     - 1.31
+     - 1.980 to 1.983
+     - 160.3 to 167.5
+     - 1.42
    * - ss_cold_passives_low
      - 2.590
-     - 1.950 to 1.997
-     - 231.6 to 250.6
-     - 4.60
+     - 1.931 to 2.006
+     - 178.3 to 193.8
+     - 6.84
    * - ff_hot_passives_high
-     - 2.462
-     - 2.044 to 2.044
-     - 203.2 to 203.9
-     - 0.69
+     - 2.474
+     - 2.048 to 2.048
+     - 157.6 to 158.3
+     - 0.61
 
 3 Misses
 ========
@@ -271,21 +271,23 @@ are listed below with their causes, and each stands in signoff/pending.
 
 * At ss_hot the reference's loop current falls to 0.33 nA, 6.7 times below
   tt, and every bias of the macro follows it (Design failures, 1.8). READY
-  rises at 687 us on the power-up ramp, so vref_settle reads 701 us. When
-  the hold is released the slow amplifier lets the shunt pull V_rec to about
-  1.6 V with hundreds of microamps in it, so powerup_shunt reads 572 uA. The
-  clamp bench's window finds V_rec still recovering from that dip at 1.83 V,
+  rises at 506 us on the power-up ramp, so vref_settle reads 518 us. When
+  the hold is released the slow amplifier lets the shunt pull V_rec far
+  below the limit with hundreds of microamps in it, so powerup_shunt reads
+  561 uA. In the clamp bench of commit 96b41a4 that dip reached 1.57 V, and
+  the window finds V_rec still recovering from it (1.87 V here),
   the loop bench stops because its operating point and its settled
-  transient differ by 15 mV at 10 uA, and the surge bench has no READY
+  transient differ by 7 mV at 10 uA, and the surge bench has no READY
   within 300 us. A reference whose current does not fall at ss, 70 C is
   needed.
-* At ss_cold_strong and ss_cold_passives_low the start from 0.9 V finds
-  V_ref 4.1 % and 4.6 % high at READY. V_ref overshoots from the level at
-  which a dead reference leaves VREF (Design failures, 1.9). From V_rec = 0
-  at ss_cold_strong READY rises at 306 us, so V_rec is still 2.21 V at
-  300 us. The same cases miss at the signed-off ss_cold corner.
-* At ss_cold_passives_low and ff_hot_passives_high vref_settle reads 312 us
-  and 211 us. READY rises after 200 us there, and the amplifier's kick on
-  VREF when the hold is released takes V_ref out of the 1 % band once more.
+* At ss_cold_strong and ss_cold_passives_low ready_vref_surge misses from
+  both starts, worst from 0.9 V (6.41 % and 6.84 %). V_ref overshoots from
+  the level at which a dead reference leaves VREF (Design failures, 1.9).
+  Under a 5.0 V field at ss_cold_passives_low V_rec is 1.890 V at 300 us,
+  10 mV under surge_recovery. The 0.9 V start also misses at the signed-off
+  ss_cold corner.
+* At ss_cold_passives_low vref_settle reads 223 us. READY rises at 217 us
+  there, and the amplifier's kick on VREF when the hold is released takes
+  V_ref out of the 1 % band once more.
 * The phase margin at ff_cold_strong is 48.9 deg, met with 3.9 deg to
   spare, after C_c was raised to 1.5 pF (Design failures, 3.10).

@@ -156,38 +156,59 @@ timer capacitor was raised to 1.1 pF to hold the delay at tt (commit
 schematic. The rest of the miss is the reference's own speed at that corner:
 with an ideal 4 nA added to the timer, READY rose at 132 us, but V_ref took
 281 us to settle within 1 %. The slow, hot crossing stays open in
-signoff/pending.
+signoff/pending. The timer capacitor was later cut to 0.83 pF (note 1.9).
 
 1.9 READY on the extracted core at ss, -20 C
 --------------------------------------------
 
-The macro on the extracted core misses three READY cases at ss, -20 C that
-the schematic core met (full signoff run and single surge and slow-ramp runs
-of commit 96b41a4).
+The macro on the extracted core missed three READY cases at ss, -20 C that
+the schematic core met (full signoff run of commit 96b41a4, and single
+surge and slow-ramp runs of that commit for the waveforms below).
 
 With V_rec held at 0.9 V the reference is dead, and VREF floats at a level
-that only leakage sets: 0.584 V on the schematic and 0.766 V on the extracted
-core, while every other node of the reference agrees within 35 mV. When the
-field arrives the start-up injection lifts VREF by about 0.19 V in both,
-which lands near the final value on the schematic and at 0.96 V on the
-extracted core. The overshoot decays through nanoamps, and READY at 283 us
-finds V_ref 3.4 % high (ready_vref_surge).
+that only leakage sets: 0.618 V on the schematic and 0.767 V on the
+extracted core, while every other node of the reference agrees within
+40 mV. When the field arrives the start-up injection lifts VREF by about
+0.19 V in both, to 0.81 V on the schematic and 0.96 V on the extracted
+core. The overshoot decays through nanoamps, and READY at 283 us found V_ref
+3.4 % high (ready_vref_surge from 0.9 V).
 
-The extracted core's timer runs about 17 % slower than the schematic's, and
-READY rose at 317 us from V_rec = 0 (226 to 239 us for both starts on the
-schematic), so V_rec was still at 2.49 V at 300 us (surge_recovery). The
-timer node carries only 70 fF of wiring against its 1.1 pF, and the cause of
-the slower charge is not found yet.
+The extracted core's timer charges about 17 % slower than the schematic's
+(2.62 against 3.15 mV/us in the surge bench), so READY rose at 317 us from
+V_rec = 0 and V_rec was still at 2.49 V at 300 us (surge_recovery). The
+timer node carries only 70 fF of wiring against its capacitor, and the cause
+of the slower charge is not found yet.
 
-On the 1 ms ramp V_ref was still rising, 3 % above its settled value, when
-READY rose at 941 us with V_rec at 2.4 V (ready_vref_slowramp, 2.23 %).
-Node ptat, which sits behind tens of megaohms at this corner, carries 61 fF
-of wiring to node tail, which follows V_rec, and 62 fF to VREF. Whether that
-coupling slows V_ref is not measured yet.
+On the 1 ms ramp V_ref was still 3 % above its settled value when READY rose
+at 941 us with V_rec at 2.4 V (ready_vref_slowramp, 2.23 %). Node ptat,
+which sits behind tens of megaohms at this corner, carries 61 fF of wiring
+to node tail, which follows V_rec, and 62 fF to VREF. Whether that coupling
+slows V_ref is not measured.
 
-None of the three is mended. The rows stay open in signoff/pending with
-their figures. A start that does not depend on the dead state of VREF, and a
-timer that keeps its schematic delay after extraction, are needed.
+Three attempts were recorded. Each was first run on Magic's netlist with the
+changed devices edited in by hand, at ss, -20 C and then at tt and ff, 70 C.
+
+1. A weak sink on VREF (W = 0.42 um, L = 20 um, gated by headroom_n) held
+   the dead VREF low, and with a 0.75 pF timer every surge row at ss,
+   -20 C was met (ready_vref_surge 0.87 to 0.96 %). On the power-up ramp,
+   however, V_ref then charged from zero and vref_settle read 400 us at ss,
+   -20 C, so the sink was dropped.
+2. The timer capacitor alone at 0.75 pF met surge_recovery (1.95 V) and
+   ready_vref_slowramp (1.44 %) at ss, -20 C, but ready_vref_surge rose to
+   6.68 % there and to 2.04 % at tt.
+3. The timer capacitor at 0.83 pF (commit 0f8a629, drawn in ce498d9) met
+   every READY row at tt and ff, 70 C, and at ss, -20 C met surge_recovery
+   (1.97 and 2.04 V) and ready_vref_slowramp (1.74 %) on the edited
+   netlist. ready_vref_surge from 0.9 V read 5.36 % there (6.40 % under a
+   5.0 V field).
+
+The design keeps the third. In the full signoff run of commit ce498d9, on
+the netlist extracted from the redrawn core, surge_recovery and
+surge_recovery_strong are met at every corner, while ready_vref_slowramp
+reads 2.35 % at ss, -20 C, ready_vref_surge 5.40 % and
+ready_vref_surge_strong 6.41 %. The start from a dead reference at 0.9 V
+needs a start-up whose injection does not depend on where VREF was left,
+and the three rows stay open at ss, -20 C.
 
 2 Sampler
 =========

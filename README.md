@@ -48,50 +48,51 @@ Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
 resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
 capacitors), where the voltage is the open-circuit voltage of the rectifier
 bench model. The table below gives the figures of one full
-`signoff run signoff/rivclamp.toml` of commit 96b41a4, in which every bench
+`signoff run signoff/rivclamp.toml` of commit ce498d9, in which every bench
 simulated the extracted core (Section 4) with the schematic amplifier and
 shunt. Where a bench gives two values, they are the two starts or steps that
 its row names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vlim_trimmed (-20, 27, 70 C) | 1.93 to 2.07 V | 2.001, 2.000, 1.978 V | 1.999, 2.008, 1.988 V | 2.010, 1.992, 1.961 V | met |
+| vlim_trimmed (-20, 27, 70 C) | 1.93 to 2.07 V | 2.001, 2.000, 1.978 V | 1.999, 2.008, 1.990 V | 2.010, 1.992, 1.961 V | met |
 | vlim_trimmed_mismatch (30 samples) | 1.97 to 2.03 V | 1.983 to 2.009 V | | | met |
-| vlim_spread_untrimmed (sigma) | none | 37.3 mV | | | reported |
+| vlim_spread_untrimmed (sigma) | none | 37.2 mV | | | reported |
 | clamp_tt | 1.90 to 2.10 V | 2.000 V | | | met |
 | clamp_full | 1.70 to 2.40 V | 2.000 V | 1.935 V | 2.049 V | met |
 | iq at V_rec = 1.5 V | 200 nA at tt | 82.4 nA | | | met |
-| load_regulation, 10 uA to 2 mA | 100 mV | 0.22 mV | -1.47 mV | 0.31 mV | met |
-| limit_cycle at 100 uA | 20 mV | 0.01 mV | 0.10 mV | 0.00 mV | met |
-| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 85.9, 92.3, 88.3 | 93.0, 90.7, 79.1 | 69.2, 88.7, 88.5 | met |
+| load_regulation, 10 uA to 2 mA | 100 mV | 0.13 mV | -1.40 mV | 0.15 mV | met |
+| limit_cycle at 100 uA | 20 mV | 0.16 mV | 0.10 mV | 0.00 mV | met |
+| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 85.9, 92.5, 88.3 | 93.0, 90.7, 79.1 | 69.2, 88.7, 88.5 | met |
 | gain_margin (10 uA, 100 uA, 2 mA) | 10 dB min | 90.2, 72.0, 53.2 | 91.6, 73.4, 55.3 | 79.0, 69.3, 50.0 | met |
 | powerup_shunt below 1.7 V | 5 uA | 0.26 uA | 0.20 uA | 0.80 uA | met |
-| vref_settle to 1 % | 200 us | 120.6 us | 108.9 us | 172.0 us | met |
-| vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 94.2 | 36.2 | met |
-| line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.73 | 0.045 | 2.04 | missed |
-| overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 713, 166 mV | 664, 146 mV | 659, 187 mV | missed |
+| vref_settle to 1 % | 200 us | 120.6 us | 109.0 us | 134.0 us | met |
+| vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 86.9 | 36.4 | met |
+| line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.72 | 0.043 | 2.04 | missed |
+| overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 714, 166 mV | 661, 145 mV | 659, 187 mV | missed |
 | model_vlim | 20 mV | no bench | | | pending |
 | slowramp_shunt (own) | 5 uA | 0.020 uA | 0.015 uA | 0.029 uA | met |
-| slowramp_vref (own) | 1 % | 0.014 % | 0.76 % | 0.032 % | met |
-| ready_vref_powerup (own) | 2 % | 0.31 % | 0.33 % | 0.13 % | met |
-| ready_vref_slowramp (own) | 2 % | 0.83 % | 2.23 % | 0.23 % | pending |
-| ready_vref_surge (own; from 0 and from 0.9 V) | 2 % | 1.09, 0.65 % | 1.71, 3.41 % | 0.08, 0.06 % | pending |
+| slowramp_vref (own) | 1 % | 0.019 % | 0.071 % | 0.009 % | met |
+| ready_vref_powerup (own) | 2 % | 0.24 % | 0.93 % | 0.03 % | met |
+| ready_vref_slowramp (own) | 2 % | 0.47 % | 2.35 % | 0.07 % | pending |
+| ready_vref_surge (own; from 0 and from 0.9 V) | 2 % | 1.34, 1.58 % | 1.87, 5.40 % | 1.00, 0.19 % | pending |
 | ready_hold (own) | 0 us | 0 us | 0 us | 0 us | met |
-| limit_cycle_mismatch (own, 30 samples) | 20 mV | 0.005 to 0.33 mV | | | met |
-| release_undershoot (own) | 100 mV | 319 mV | 469 mV | 329 mV | pending |
-| surge_peak (own; from 0 and from 0.9 V) | 3.0 V | 2.609, 2.610 V | 2.585, 2.588 V | 2.558, 2.560 V | met |
-| surge_recovery (own) | 1.90 to 2.10 V | 1.958, 1.958 V | 2.487, 2.088 V | 2.048, 2.048 V | pending |
-| surge_peak_strong (own, 5.0 V field) | 3.0 V | 2.678, 2.643 V | 2.732, 2.735 V | 2.558, 2.560 V | met |
-| surge_recovery_strong (own, 5.0 V field) | 1.90 to 2.10 V | 1.950, 1.951 V | 2.213, 2.058 V | 2.048, 2.048 V | pending |
-| ready_vref_surge_strong (own, 5.0 V field) | 2 % | 1.10, 0.62 % | 1.88, 4.11 % | 0.08, 0.06 % | pending |
+| limit_cycle_mismatch (own, 30 samples) | 20 mV | 0.00 to 0.27 mV | | | met |
+| release_undershoot (own) | 100 mV | 318 mV | 463 mV | 329 mV | pending |
+| surge_peak (own; from 0 and from 0.9 V) | 3.0 V | 2.611, 2.611 V | 2.585, 2.588 V | 2.558, 2.560 V | met |
+| surge_recovery (own) | 1.90 to 2.10 V | 1.973, 1.977 V | 1.963, 2.038 V | 2.049, 2.049 V | met |
+| surge_peak_strong (own, 5.0 V field) | 3.0 V | 2.678, 2.643 V | 2.736, 2.735 V | 2.558, 2.560 V | met |
+| surge_recovery_strong (own, 5.0 V field) | 1.90 to 2.10 V | 1.972, 1.976 V | 1.938, 2.018 V | 2.049, 2.049 V | met |
+| ready_vref_surge_strong (own, 5.0 V field) | 2 % | 1.34, 1.16 % | 2.17, 6.41 % | 1.00, 0.19 % | pending |
 
 Rows marked own belong to the project and are not locked. The core's own
 configuration, `signoff/rivclamp_core.toml`, adds the rows of the drawn
-core: core_vref_drift on Magic's netlist (177 ppm/C at ss_cold, open with a
-reason that names the tool, Section 4), core_vref_drift_drawn on the mended
-netlist (78.8 ppm/C at ss_cold) and the area goal (4,640 um2 against
-5,000 um2), from one `signoff run signoff/rivclamp_core.toml` of commit
-8841512. The shortest benches were also run at the crossings of the
+core. From one `signoff run signoff/rivclamp_core.toml` of commit ce498d9,
+core_vref_drift on Magic's netlist reads 113.2, 180.9 and 80.6 ppm/C (tt,
+ss_cold, ff_hot) and stays open with a reason that names the tool
+(Section 4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.2
+and 37.1 ppm/C, and the core measures 4,640 um2 against its goal of
+5,000 um2. The shortest benches were also run at the crossings of the
 specified ranges, and those figures are kept in `doc/crossings.rst`.
 Everything not met, and every part of the specification not built yet, is
 listed in `signoff/pending`, which CI prints.
