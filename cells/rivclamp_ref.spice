@@ -148,7 +148,6 @@ XNHL  headroom_low  half          VSS           VSS           sky130_fd_pr__nfet
 XPHI  headroom_n    headroom      VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ logic
 XNHI  headroom_n    headroom      VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ logic
 
-
 * timer current
 * A unit current is three times lower at ss, -20 C than at tt, and the timer
 * would then run past the surge window there. The main current comes from a

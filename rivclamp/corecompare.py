@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-from rivclamp.drawndiode import TIED_DEVICE
+from rivclamp.drawndiode import tied_diode
 from rivclamp.ngspice import BenchError, points, simulate
 
 
@@ -23,8 +23,8 @@ def diode_node(netlist):
     """The instance path of the reference diode's node, from the core down."""
     hierarchical = re.search(r"^\.subckt\s+rivclamp_ref\b", netlist, re.IGNORECASE | re.MULTILINE)
     for line in netlist.splitlines():
-        match = TIED_DEVICE.match(line)
-        if match and match.group(2) == match.group(3) == match.group(4):
+        match = tied_diode(line)
+        if match:
             return f"xcore.xref.{match.group(2)}" if hierarchical else f"xcore.{match.group(2)}"
     raise BenchError("no reference diode (pfet_01v8 with source, gate and drain tied) in the netlist")
 

@@ -24,6 +24,14 @@ TIED_DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_
 CELL_INCLUDE = re.compile(r"^\s*\.include\s+\S*cells/", re.IGNORECASE)
 
 
+def tied_diode(line):
+    """The match of a pfet_01v8 line whose drain, gate and source are one net, else None."""
+    match = TIED_DEVICE.match(line)
+    if match and match.group(2) == match.group(3) == match.group(4):
+        return match
+    return None
+
+
 def junction(parameters):
     values = {}
     for item in parameters.split():
@@ -37,8 +45,8 @@ def drawn_netlist(text):
     lines = []
     mended = 0
     for line in text.splitlines():
-        match = TIED_DEVICE.match(line)
-        if match and match.group(2) == match.group(3) == match.group(4):
+        match = tied_diode(line)
+        if match:
             values = junction(match.group(7))
             missing = {"as", "ps", "w", "l"} - set(values)
             if missing:
