@@ -279,10 +279,11 @@ are listed below with their causes, and each stands in signoff/pending.
   the loop bench stops because its operating point and its settled
   transient differ by 7 mV at 10 uA, and the surge bench has no READY
   within 300 us. A reference whose current does not fall at ss, 70 C is
-  needed.
+  needed; three attempts are recorded in Design failures, 1.8.
 * At ss_cold_strong and ss_cold_passives_low ready_vref_surge misses from
-  both starts, worst from 0.9 V (6.41 % and 6.84 %). V_ref overshoots from
-  the level at which a dead reference leaves VREF (Design failures, 1.9).
+  both starts, worst from 0.9 V (6.41 % and 6.84 %). The step of the field
+  lifts VREF well above its settled value, and it decays through nanoamps
+  (Design failures, 1.9).
   Under a 5.0 V field at ss_cold_passives_low V_rec is 1.890 V at 300 us,
   10 mV under surge_recovery. The 0.9 V start also misses at the signed-off
   ss_cold corner.

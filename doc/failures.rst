@@ -158,6 +158,42 @@ with an ideal 4 nA added to the timer, READY rose at 132 us, but V_ref took
 281 us to settle within 1 %. The slow, hot crossing stays open in
 signoff/pending. The timer capacitor was later cut to 0.83 pF (note 1.9).
 
+The reference's unit current, from DC operating points of the schematic
+reference at V_rec = 2.0 V, is 2.02 nA at tt, 27 C, 1.20 nA at tt, 70 C,
+0.70 nA at ss, -20 C, 0.48 nA at ss, 27 C, 0.33 nA at ss, 70 C, 4.15 nA at
+ff, 70 C and 15.75 nA at ff, -20 C. It falls with temperature at every
+process corner, so ss, 70 C is its lowest point.
+
+In the power-up bench at the slow, hot crossing V_ref sits at 0.752 V while
+V_rec is at 2.2 V before READY and settles at 0.739 V once the loop holds
+V_rec near 1.9 V, so the release alone moves V_ref by 1.7 % against a 1 %
+band. DC operating points of the extracted core alone at ss, 70 C give
+0.7411 V at V_rec = 1.9 V and 0.7466 V at 2.2 V. With the six VREF copies
+XPY1 to XPY6 given a fixed source-drain voltage (their gate driven at V_SG
+from the master, an ideal test only) the change was -0.3 mV, so their
+output conductance carries all of the reference's line sensitivity.
+
+The work above was the first attempt. Two more were recorded, each a
+single power-up run at the slow, hot crossing on Magic's netlist of commit
+fe528c3 (with the drawn diode) and the devices edited in by hand; the
+unchanged netlist gave vref_settle 517.8 us, READY at 506 us and
+powerup_shunt 561 uA there.
+
+2. A thick-oxide PMOS cascode between XPY1 to XPY6 and VREF (W = 40 um,
+   L = 0.5 um, gate on VBP) cut the line sensitivity at ss, 70 C to
+   +0.55 mV from 1.9 to 2.2 V, but V_ref fell by 18 mV with the copies'
+   lower source-drain voltage (at ss, 70 C and at ss, -20 C; tt and ff
+   were not run). vref_settle read 757 us (READY 533 us) and powerup_shunt
+   567 uA. Not kept; its effect at ss, -20 C is in note 1.9.
+3. The master doubled (eight units, sixteen sink copies) for a faster VBP
+   pole: vref_settle 633 us (READY 480 us), powerup_shunt 568 uA, and at
+   ss, -20 C vref_settle rose from 109 to 312 us. Not kept.
+
+The slow, hot crossing needs a reference whose current does not fall with
+temperature, or whose VREF branch runs at several times today's current;
+both redesign the reference and its layout, and the crossing stays open
+until the whole specification is built.
+
 1.9 READY on the extracted core at ss, -20 C
 --------------------------------------------
 
@@ -206,9 +242,53 @@ The design keeps the third. In the full signoff run of commit ce498d9, on
 the netlist extracted from the redrawn core, surge_recovery and
 surge_recovery_strong are met at every corner, while ready_vref_slowramp
 reads 2.35 % at ss, -20 C, ready_vref_surge 5.40 % and
-ready_vref_surge_strong 6.41 %. The start from a dead reference at 0.9 V
-needs a start-up whose injection does not depend on where VREF was left,
-and the three rows stay open at ss, -20 C.
+ready_vref_surge_strong 6.41 %. The start from V_rec = 0.9 V was then
+read as a start from a dead reference, needing a start-up whose injection
+does not depend on where VREF was left; the trace below corrects that
+reading. The three rows stay open at ss, -20 C.
+
+A node trace of the surge bench from V_rec = 0.9 V at ss, -20 C on Magic's
+netlist of commit fe528c3 (with the drawn diode) showed that the reference
+is not dead at 0.9 V but starved: its master sink holds VBP at 22 mV, kick
+sits at V_rec, VREF at 0.767 V and the diode at 0.445 V. During the 1 us
+step VBP follows V_rec about 1 V below it, the amplifier's tail is pulled
+from 0.90 to 2.29 V, and VREF reaches 0.877 V at 22 us. The kick capacitor
+then holds kick near 1.2 V while V_rec is at 2.57 V, so the injectors run
+until about 30 us although the loop already conducts, and VREF reaches
+0.965 V at 40 us. From there it falls with a time constant of about 140 us
+(0.879 V at 60 us, 0.813 V at 150 us, 0.793 V at 200 us, against 0.744 V
+settled).
+
+Four more changes were run, each a single surge run at ss, -20 C on that
+netlist with the devices edited in by hand (ready_vref_surge from V_rec = 0
+and from 0.9 V; the unchanged netlist gave 1.87 and 5.40 %):
+
+4. XPK at W = 8 um, L = 1 um (60 units) to end the injection sooner: 1.69
+   and 5.48 %.
+5. XCK at 5 um by 5 um: 1.53 and 6.02 %.
+6. XCK from kick to VBP instead of VSS, so that kick follows V_rec when the
+   loop already conducts: from V_rec = 0 the reference did not start (V_ref
+   0.19 V, READY high at 21 us), and 6.49 % from 0.9 V.
+7. The VREF cascode of note 1.8 (attempt 2): ready_vref_surge 0.44 and
+   1.83 %, ready_vref_slowramp 1.56 %, both met. But V_ref fell from 0.744
+   to 0.725 V, so V_rec in the surge window read 1.874 and 1.897 V
+   (surge_recovery asks at least 1.9 V until the divider is recentred), and
+   vref_settle read 436 us on the power-up ramp: V_ref stood at 0.7288 V
+   before READY, fell to 0.7108 V by 320 us as V_rec dropped from 2.19 to
+   1.93 V at the release, and was back at 0.7252 V only after 1 ms. Without
+   the cascode the same release moves V_ref from 0.7506 to 0.7380 V, which
+   lands inside the band because the line sensitivity had lifted it first.
+
+The three READY misses at ss, -20 C, the cold surge crossings and the
+slow, hot crossing have one cause: VREF is held by a few nanoamps, behind
+tens of megaohms by estimate from the unit current, against about 3 pF, so
+every disturbance (the start-up, the step of the field, the fall of V_rec at
+the release) takes 100 to 150 us to decay at ss, -20 C and longer at ss,
+70 C.
+The cascode removes the line sensitivity but leaves the release's coupling
+into VREF, which then has nothing to offset it. The rows stay open until the
+whole specification is built; the fix is a VREF branch at several times
+today's current, with cascoded copies, and a recentred divider.
 
 2 Sampler
 =========
