@@ -10,11 +10,14 @@ complete when a run did not finish.
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
-CORNERS = ["ss_cold_strong", "ff_hot_weak", "ss_hot", "ff_cold_strong",
-           "tt_passives_high", "tt_passives_low", "ss_cold_passives_low", "ff_hot_passives_high"]
+
+# the crossing corners, in the order of the configuration that make crossings runs
+CONFIG = Path(__file__).resolve().parent / "crossings.toml"
+CORNERS = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"]]
 
 # bench: (figure, heading, unit, digits, pick)
 COLUMNS = {
