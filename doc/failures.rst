@@ -171,7 +171,8 @@ band. DC operating points of the extracted core alone at ss, 70 C give
 0.7411 V at V_rec = 1.9 V and 0.7466 V at 2.2 V. With the six VREF copies
 XPY1 to XPY6 given a fixed source-drain voltage (their gate driven at V_SG
 from the master, an ideal test only) the change was -0.3 mV, so their
-output conductance carries all of the reference's line sensitivity.
+output conductance carries all of the core's static line sensitivity
+(the further 5 mV between 0.7466 and 0.752 V in the macro is not traced).
 
 The work above was the first attempt. Two more were recorded, each a
 single power-up run at the slow, hot crossing on Magic's netlist of commit
