@@ -10,13 +10,20 @@ CROSSING_CORNERS := ss_cold_strong ff_hot_weak ss_hot ff_cold_strong \
                     tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := powerup clamp loop surge
 
-.PHONY: all cases layout extracted plot typical bench crossings test pytest signoff clean
+.PHONY: all cases model layout extracted plot typical bench crossings records datasheet test pytest signoff clean
 
-all: cases extracted
+all: cases model extracted
 
 # generated test sweeps, written again from their script
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# Verilog-A limiter model
+model: build/model/rivclamp_limiter.osdi
+
+build/model/rivclamp_limiter.osdi: model/rivclamp_limiter.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core, and its picture in doc/
 layout:
@@ -53,6 +60,27 @@ crossings:
 		done; \
 	done
 	$(PYTHON) crossings/table.py build/crossings
+
+# model and code benches at every corner and at -20, 27 and 70 C, then the
+# records that the fitted model gives, outside CI
+JOBS ?= 4
+
+records:
+	mkdir -p build/records
+	signoff sim records/records.toml model codes --corner tt,ss_cold,ff_hot \
+		--at temp=-20,27,70 -j $(JOBS) --out build/records/runs > build/records/sim.log 2>&1; \
+		status=$$?; tail -n 30 build/records/sim.log; exit $$status
+	$(PYTHON) -m rivclamp.records build/records/runs build/records doc/records.rst
+
+# plot data for the datasheet at the corners it shows, then its PNGs in doc/
+datasheet: plot
+	signoff sim datasheet/datasheet.toml powerup_wave loop_bode codes --corner tt \
+		-j $(JOBS) --out build/datasheet/typical
+	signoff sim datasheet/datasheet.toml supply_sweep drift model --corner tt,ss_cold,ff_hot \
+		-j $(JOBS) --out build/datasheet/corners
+	signoff sim datasheet/datasheet.toml trim --corner tt,ss_cold,ff_hot --at temp=-20,27,70 \
+		--samples 0 -j $(JOBS) --out build/datasheet/trim
+	$(PYTHON) doc/plots.py build/datasheet
 
 test: pytest signoff
 

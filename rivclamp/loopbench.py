@@ -108,41 +108,49 @@ echo "point gain_margin = $&gain_margin"
 # Bench
 # ============================================================================
 
+def loop_point(directory, target, body=AC_BODY):
+    """Settle at the target shunt current, then run the probe body there."""
+    label = f"{target * 1e6:g}ua"
+
+    # settled state from power-up, servo on the target current
+    state_file = directory / f"state_{label}.dat"
+    log = simulate(directory, f"settle_{label}", deck(servo_source(f"0 0 1u {target:g}"), settle_body(state_file.name)))
+    conductance = points(log).get("g")
+    if not conductance or conductance <= 0:
+        raise BenchError(f"no source conductance settled for {label}")
+    state = node_voltages(state_file)
+
+    # operating point seeded from that state, then the two probe runs
+    source = (f"Voc     voc     0       {{vdd}}\nRs      voc     vrec    {1 / conductance:.9g}\n"
+              "Cst     vrec    0       1n\nVsense  vrec    vclamp  0")
+    # the measures of the -180 degree crossing may find none
+    log = simulate(directory, f"loop_{label}", deck(source, body, nodeset_lines(state)),
+                   may_fail=("f180", "gain_180"))
+    values = points(log)
+    missing = {"vrec", "vref", "ishunt", "crossover", "pm", "gain_margin"} - set(values)
+    if missing:
+        raise BenchError(f"{label}: the probe run printed no {', '.join(sorted(missing))}")
+    for node in ("vrec", "vref"):
+        if abs(values[node] - state[node]) > VOLTAGE_TOLERANCE:
+            raise BenchError(f"{label}: the operating point has {node} = {values[node]:.4f} V, "
+                             f"the settled transient {state[node]:.4f} V")
+    if abs(values["ishunt"] / target - 1) > 0.01:
+        raise BenchError(f"{label}: shunt current {values['ishunt']:.4g} A misses the target by more than 1 %")
+    return values
+
+
+def print_point(values):
+    print(f"vref = {values['vref']:.6f}")
+    print(f"ishunt = {values['ishunt']:.6g}")
+    print(f"crossover = {values['crossover']:.6g}")
+    print(f"pm = {values['pm']:.4f}")
+    print(f"gain_margin = {values['gain_margin']:.4f}")
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     for target in TARGETS:
-        label = f"{target * 1e6:g}ua"
-
-        # settled state from power-up, servo on the target current
-        state_file = directory / f"state_{label}.dat"
-        log = simulate(directory, f"settle_{label}", deck(servo_source(f"0 0 1u {target:g}"), settle_body(state_file.name)))
-        conductance = points(log).get("g")
-        if not conductance or conductance <= 0:
-            raise BenchError(f"no source conductance settled for {label}")
-        state = node_voltages(state_file)
-
-        # operating point seeded from that state, then the two probe runs
-        source = (f"Voc     voc     0       {{vdd}}\nRs      voc     vrec    {1 / conductance:.9g}\n"
-                  "Cst     vrec    0       1n\nVsense  vrec    vclamp  0")
-        # the measures of the -180 degree crossing may find none
-        log = simulate(directory, f"loop_{label}", deck(source, AC_BODY, nodeset_lines(state)),
-                       may_fail=("f180", "gain_180"))
-        values = points(log)
-        missing = {"vrec", "vref", "ishunt", "crossover", "pm", "gain_margin"} - set(values)
-        if missing:
-            raise BenchError(f"{label}: the probe run printed no {', '.join(sorted(missing))}")
-        for node in ("vrec", "vref"):
-            if abs(values[node] - state[node]) > VOLTAGE_TOLERANCE:
-                raise BenchError(f"{label}: the operating point has {node} = {values[node]:.4f} V, "
-                                 f"the settled transient {state[node]:.4f} V")
-        if abs(values["ishunt"] / target - 1) > 0.01:
-            raise BenchError(f"{label}: shunt current {values['ishunt']:.4g} A misses the target by more than 1 %")
-
-        print(f"vref = {values['vref']:.6f}")
-        print(f"ishunt = {values['ishunt']:.6g}")
-        print(f"crossover = {values['crossover']:.6g}")
-        print(f"pm = {values['pm']:.4f}")
-        print(f"gain_margin = {values['gain_margin']:.4f}")
+        print_point(loop_point(directory, target))
 
 
 if __name__ == "__main__":

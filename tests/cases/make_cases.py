@@ -48,3 +48,23 @@ write("double_crossing_reversed.dat", ["vrec", "ishunt"], double[::-1])
 state = [(0.999e-3, 2.02351, 0.77370, 0.999e-3, -1.2e-4), (1.0e-3, 2.02356, 0.77371, 1.0e-3, -1.3e-4)]
 write("final_state.dat", ["time", "vrec", "xcore.vref", "time", "vsense#branch"], state)
 (HERE / "final_state_short.dat").write_text(BANNER + "time vrec vref\n1e-3 2.0\n")
+
+# ----------------------------------------------------------------------------
+# Limiter model curves
+# ----------------------------------------------------------------------------
+
+LIMITER = {"vlim": 1.985, "step": 0.0245, "slope": 0.04, "knee": 2.5e-3}
+
+
+def limiter_vrec(ishunt, code):
+    """V_rec of the softplus limiter where it sinks ishunt, typed from its equation."""
+    scale = LIMITER["slope"] * LIMITER["knee"]
+    turn_on = math.log(math.expm1(ishunt / scale)) - math.log(math.expm1(100e-6 / scale))
+    return LIMITER["vlim"] + LIMITER["step"] * (code - 8) + LIMITER["knee"] * turn_on
+
+
+currents = [100e-9 * 2e4 ** (step / 20) for step in range(21)]
+for code in (8, 12):
+    rows = [(limiter_vrec(ishunt, code), ishunt) for ishunt in currents]
+    write(f"limiter_code{code}.dat", ["vrec", "ishunt"], rows)
+    write(f"limiter_code{code}_reversed.dat", ["vrec", "ishunt"], rows[::-1])
