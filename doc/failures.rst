@@ -697,3 +697,85 @@ The met3 riser from the TRIM3 switch of unit C passed 0.42 um from the TRIM3
 riser of unit A in the row above and failed the met3 spacing of both decks.
 A riser that comes within 0.8 um of a higher riser on the same net now jogs
 onto it.
+
+6 Model
+=======
+
+6.1 Operating points for the limiter curve
+------------------------------------------
+
+The first model bench took each point of the shunt curve from a DC operating
+point. With the servo of the rectifier bench model, gmin and source stepping
+failed at every point and ngspice fell back to a state with V_rec at the 3 V
+source. With a current source into VREC, V_ref sat at 0.12 to 0.29 V from
+200 uA up and READY was low at most points. The macro has a held and a
+collapsed state, so every point is now the end of a transient from power-up,
+as in the other benches.
+
+6.2 Servo rang at the lowest levels
+-----------------------------------
+
+A staircase of the servo's target from 100 uA down to 100 nA settled down to
+2 uA at tt, but from 500 nA V_rec swung by a growing amount, to more than
+200 mV peak to peak at the 100 nA level. At these
+currents the loop's crossover lies below its integral zero, and the servo's
+own integrator adds a third integration. The servo now sets the source only
+for the hold at 100 uA. It is then frozen, and the field of the now fixed
+Thevenin source is stepped, so every further point is fed as a rectifier
+feeds the macro.
+
+6.3 Supply current in regulation
+--------------------------------
+
+The field of each level was first set from the supply current at V_Lim
+extrapolated from 1.5 and 1.9 V, about 0.2 uA at tt. In regulation the
+amplifier draws 2.49 uA at tt (hold run of the model bench), so the levels
+below 5 uA fell short, and the 2 uA level gave 0.84 uA of shunt current. The
+supply current is now measured at the servo's hold at code 8 in a run of its
+own, and every curve run of the transistors and of the model steps the field
+by the same table.
+
+Below about 1 uA of excess current the shunt current stops falling, and the
+macro's own supply current falls instead. The lowest settled shunt current
+is 0.95 uA at tt and 0.34 uA at ss, -20 C. When the source gives less than
+the supply current in regulation, V_rec rings by up to 20 mV at about
+1.4 kHz for several milliseconds (a run at tt with the excess 0.9 to 1.8 uA
+below zero). The specification sets no row there, and the datasheet states
+the range from 10 uA.
+
+6.4 Steps of the excess at ss, -20 C
+------------------------------------
+
+The first records run held each level for 200 us after a step of the field.
+At ss, -20 C the model bench stopped at all three temperatures, with V_rec
+still moving by 1.3 to 1.8 mV within the last tenth of the 50 uA level, and
+at tt, 70 C it moved by 0.61 mV. Each fall of the excess dips V_rec by about
+35 mV, and the loop takes about 400 us to recover, which is the slow release
+of note 3.6. Each level is now reached by a ramp of 100 us and held for 500
+to 600 us, and the climb from 100 nA to 300 uA ramps over 1 ms. The bench
+then ran at ss, -20 C with every level settled and a vlim_error of 0.23 mV.
+
+6.5 Fitted slope and knee at their bounds
+-----------------------------------------
+
+The integral action of the amplifier holds V_rec within a fraction of a
+millivolt from 1 uA to 2 mA of shunt current, and at some corners V_rec
+falls slightly as the current rises. The fit of the softplus curve therefore
+stops at its bounds at every corner, a slope of 100 S and a knee of 10 uV,
+and its residual is 0.24 to 0.30 mV rms (model bench at tt and ss, -20 C).
+The model then turns on within a few tens of microvolts of V_Lim, which is
+what the transistors do in the rectifier bench model. Its V_Lim, trim step
+and supply current carry the information.
+
+6.6 TRIM0 and TRIM3 swapped
+---------------------------
+
+The planted fault swaps TRIM0 and TRIM3 where the top level wires the trim
+word into the core. Code 8 then switches the smallest trim unit, and the
+clamp bench reads V_Lim = 1.822 V at tt, so clamp_tt fails. In the model
+bench of the patched tree at tt the fitted vlim moves from 1.9998 to
+1.8219 V and the step from 25.66 to 25.14 mV, and the fitted exponent of the
+supply current from 3.16 to 13.86, because at 1.9 V the macro is already
+above its limit and the amplifier draws its regulating current. The
+vlim_error stays at 0.13 mV, because the model follows the transistors it
+was fitted to.

@@ -32,25 +32,27 @@ CODES = (trim.CENTRE_CODE, 12)
 HOLD_END = 2.2e-3
 HOLD_WINDOW = 0.1e-3
 
-# excess currents after the freeze, each reached by a ramp and then held. At
-# ss, -20 C a fall of the excess by a third in 100 us still dips V_rec by
-# 35 mV, which takes about 400 us to recover (the slow release of the design
-# failure notes), so the climb from 100 nA to 300 uA ramps over 1 ms.
+# excess currents after the freeze, each reached by a ramp and then held. A
+# fall of the excess by a third in 200 us dips V_rec by about 50 mV at ss,
+# 70 C, and the loop recovers with a time constant near 300 us there (the
+# slow release of the design failure notes), so the ramps are geometric, half
+# a decade at most in each straight piece, and each level is held for 1.2 ms.
 LEVELS = (
     # amps     ramp     dwell
-    (30e-6,    100e-6,  500e-6),
-    (10e-6,    100e-6,  500e-6),
-    (3e-6,     100e-6,  500e-6),
-    (1e-6,     100e-6,  500e-6),
-    (100e-9,   100e-6,  600e-6),
-    (300e-6,   1e-3,    500e-6),
-    (1e-3,     200e-6,  500e-6),
-    (2e-3,     200e-6,  500e-6),
+    (30e-6,    200e-6,  1.2e-3),
+    (10e-6,    200e-6,  1.2e-3),
+    (3e-6,     200e-6,  1.2e-3),
+    (1e-6,     200e-6,  1.2e-3),
+    (100e-9,   200e-6,  1.2e-3),
+    (300e-6,   1.4e-3,  1.2e-3),
+    (1e-3,     200e-6,  1.2e-3),
+    (2e-3,     200e-6,  1.2e-3),
 )
 # each point is the mean of the last tenth of its level, and is settled when
-# it lies within SETTLED_VOLTS of the tenth before it. Below RINGING_AMPS the
-# loop can ring for milliseconds, so such a level may stay unsettled; it is
-# then written out and counted, but not fitted.
+# it lies within SETTLED_VOLTS of the tenth before it. At RINGING_AMPS and
+# below, the macro's own supply current takes up the change and the loop can
+# move for milliseconds, so such a level may stay unsettled; it is then
+# written out and counted, but not fitted.
 SETTLED_VOLTS = 0.5e-3
 RINGING_AMPS = 1e-6
 
@@ -79,9 +81,15 @@ def field_steps(iq_hold):
     if iq_hold is None:
         return pwl[0]
     hold = trim.LIMIT_AMPS + iq_hold
+    field = 1.0
     for (amps, ramp, _), (start, end) in zip(LEVELS, level_times()):
-        field = (amps + iq_hold) / hold
-        pwl.append(f"{start + ramp:.6g} {field:.6g} {end:.6g} {field:.6g}")
+        target = (amps + iq_hold) / hold
+        pieces = max(1, math.ceil(2 * abs(math.log10(target / field))))
+        for piece in range(1, pieces + 1):
+            value = field * (target / field) ** (piece / pieces)
+            pwl.append(f"{start + ramp * piece / pieces:.6g} {value:.6g}")
+        pwl.append(f"{end:.6g} {target:.6g}")
+        field = target
     return " ".join(pwl)
 
 
@@ -212,7 +220,7 @@ def curve(log, name):
     for index, (amps, _, _) in enumerate(LEVELS):
         drift = values[f"v{index}"] - values[f"w{index}"]
         settled = abs(drift) <= SETTLED_VOLTS
-        if not settled and amps >= RINGING_AMPS:
+        if not settled and amps > RINGING_AMPS:
             raise BenchError(f"{name}: V_rec still moves {drift * 1e3:.2f} mV at the level of "
                              f"{amps * 1e6:g} uA")
         rows.append((values[f"v{index}"], values[f"i{index}"], int(settled)))
