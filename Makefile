@@ -67,6 +67,7 @@ JOBS ?= 4
 
 records:
 	mkdir -p build/records
+	git describe --always --dirty > build/records/commit
 	signoff sim records/records.toml model codes --corner tt,ss_cold,ff_hot \
 		--at temp=-20,27,70 -j $(JOBS) --out build/records/runs > build/records/sim.log 2>&1; \
 		status=$$?; tail -n 30 build/records/sim.log; exit $$status

@@ -737,35 +737,47 @@ by the same table.
 
 Below about 1 uA of excess current the shunt current stops falling, and the
 macro's own supply current falls instead. The lowest settled shunt current
-is 0.95 uA at tt and 0.34 uA at ss, -20 C. When the source gives less than
+is 0.95 uA at tt, 0.34 uA at ss, -20 C and 1.78 uA at ff, 70 C (model bench
+in the datasheet run of commit 47f763e). When the source gives less than
 the supply current in regulation, V_rec rings by up to 20 mV at about
 1.4 kHz for several milliseconds (a run at tt with the excess 0.9 to 1.8 uA
 below zero). The specification sets no row there, and the datasheet states
 the range from 10 uA.
 
-6.4 Steps of the excess at ss, -20 C
-------------------------------------
+6.4 Steps of the excess at slow corners
+---------------------------------------
 
 The first records run held each level for 200 us after a step of the field.
 At ss, -20 C the model bench stopped at all three temperatures, with V_rec
 still moving by 1.3 to 1.8 mV within the last tenth of the 50 uA level, and
-at tt, 70 C it moved by 0.61 mV. Each fall of the excess dips V_rec by about
-35 mV, and the loop takes about 400 us to recover, which is the slow release
-of note 3.6. Each level is now reached by a ramp of 100 us and held for 500
-to 600 us, and the climb from 100 nA to 300 uA ramps over 1 ms. The bench
-then ran at ss, -20 C with every level settled and a vlim_error of 0.23 mV.
+at tt, 70 C it moved by 0.61 mV. Each fall of the excess dips V_rec by 35 to
+50 mV, and the loop recovers with a time constant near 300 us at ss, 70 C,
+which is the slow release of note 3.6. Ramps of 100 us with 500 us levels
+still left 1.0 and 2.2 mV of movement at ss, 27 C and ss, 70 C (second
+records run). Each level is now reached by a geometric ramp of 200 us, half
+a decade at most in each straight piece, and held for 1.2 ms, and the climb
+from 100 nA to 300 uA ramps over 1.4 ms. At ss, 70 C every level of code 8
+then settled, and at code 12 the 1 uA level still moved by 0.74 mV, where
+the shunt current sits at 0.49 uA and the macro's own supply current takes
+up the change (note 6.3). Levels of 1 uA and below may therefore stay
+unsettled. They are written out and counted in unsettled_points, and are
+not fitted.
 
 6.5 Fitted slope and knee at their bounds
 -----------------------------------------
 
 The integral action of the amplifier holds V_rec within a fraction of a
-millivolt from 1 uA to 2 mA of shunt current, and at some corners V_rec
-falls slightly as the current rises. The fit of the softplus curve therefore
-stops at its bounds at every corner, a slope of 100 S and a knee of 10 uV,
-and its residual is 0.24 to 0.30 mV rms (model bench at tt and ss, -20 C).
-The model then turns on within a few tens of microvolts of V_Lim, which is
-what the transistors do in the rectifier bench model. Its V_Lim, trim step
-and supply current carry the information.
+millivolt from 1 uA to 2 mA of shunt current, and with the steps of the
+first schedule V_rec even fell slightly as the current rose. The fit of the
+softplus curve then stopped at its bounds, a slope of 100 S and a knee of
+10 uV, with a residual of 0.24 to 0.30 mV rms (model bench at tt and ss,
+-20 C). With the ramps of note 6.4 the curves are monotonic, and the fit
+gives 56.6 S and 20 uV at tt and 26.8 S at ss, -20 C, where the knee still
+stops at 10 uV, with residuals of 0.002 and 0.024 mV rms (model bench in the
+datasheet run of commit 47f763e). The model then turns on within a few tens
+of microvolts of V_Lim, which is what the transistors do in the rectifier
+bench model, and its V_Lim, trim step and supply current carry the
+information.
 
 6.6 TRIM0 and TRIM3 swapped
 ---------------------------

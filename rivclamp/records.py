@@ -61,12 +61,20 @@ def figures(path):
 
 
 def run_figures(runs, bench, corner, temperature, names):
+    """The figures of one run, or the reason it gave none.
+
+    A run that printed none of the figures but ended in the bench's own
+    failure line is a recorded miss; any other gap fails the records.
+    """
     path = Path(runs) / "spec" / bench / f"{corner}_temp_{float(temperature):.1f}" / "command.log"
     values = figures(path)
     missing = [name for name in names if name not in values]
-    if missing:
-        raise RecordError(f"{path}: no figure {', '.join(missing)}")
-    return values
+    if not missing:
+        return values, None
+    lines = path.read_text().strip().splitlines()
+    if len(missing) == len(names) and lines and lines[-1].startswith(f"{bench} bench failed: "):
+        return None, lines[-1]
+    raise RecordError(f"{path}: no figure {', '.join(missing)}")
 
 
 def fitted(values):
@@ -144,36 +152,51 @@ def list_table(heading, rows):
     return "\n".join(lines)
 
 
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RecordError("git describe failed")
-    return result.stdout.strip()
+def commit(runs):
+    """The commit that make records stamped beside its runs."""
+    path = Path(runs).parent / "commit"
+    if not path.is_file():
+        raise RecordError(f"{path}: no commit stamp of the runs")
+    return path.read_text().strip()
 
 
 def write(runs_folder, work, output):
     work = Path(work)
+    failures = []
     runs = {}
     for corner in CORNERS:
         for temperature in TEMPERATURES:
-            model = run_figures(runs_folder, "model", corner, temperature,
-                                PARAMETERS + ("vlim_transistors", "vlim_model", "vlim_error", "vref"))
-            codes = run_figures(runs_folder, "codes", corner, temperature, ("vlim_code0", "vlim_code15"))
-            runs[corner, temperature] = (fitted(model), model, codes)
+            model, model_failure = run_figures(runs_folder, "model", corner, temperature,
+                                               PARAMETERS + ("vlim_transistors", "vlim_model", "vlim_error"))
+            codes, codes_failure = run_figures(runs_folder, "codes", corner, temperature,
+                                               ("vlim_code0", "vlim_code15"))
+            for failure in (model_failure, codes_failure):
+                if failure:
+                    failures.append(f"{corner}, {temperature} C: {failure}")
+            runs[corner, temperature] = (fitted(model) if model else None, model, codes)
 
-    failures = []
     parameter_rows, code_rows, agreement_rows, trimmed_rows = [], [], [], []
     for (corner, temperature), (parameters, model, codes) in runs.items():
         where = f"{corner}, {temperature} C"
+        if parameters is None:
+            parameter_rows.append([where] + ["run failed"] * 7)
+            code_rows.append([where] + ["no fit"] * len(CODES))
+            agreement_rows.append([where] + ["no fit"] * len(TRANSISTOR_CODES))
+            continue
         parameter_rows.append([where, f"{parameters.vlim:.4f}", f"{parameters.step * 1e3:.2f}",
                                f"{parameters.slope:.3g}", f"{parameters.knee * 1e3:.3g}",
                                f"{parameters.iq * 1e9:.1f}", f"{parameters.iq_exponent:.2f}",
                                f"{model['vlim_error']:.2f}"])
         code_rows.append([where] + [f"{limiterfit.limit_voltage(parameters, code):.3f}" for code in CODES])
 
-        transistors = {0: codes["vlim_code0"], 8: model["vlim_transistors"], 15: codes["vlim_code15"]}
+        transistors = {8: model["vlim_transistors"]}
+        if codes:
+            transistors.update({0: codes["vlim_code0"], 15: codes["vlim_code15"]})
         cells = [where]
         for code in TRANSISTOR_CODES:
+            if code not in transistors:
+                cells.append("run failed")
+                continue
             difference = limiterfit.limit_voltage(parameters, code) - transistors[code]
             passed = abs(difference) <= AGREEMENT_VOLTS
             cells.append(f"{transistors[code]:.4f}, {difference * 1e3:+.1f}" + ("" if passed else " (fails)"))
@@ -182,21 +205,27 @@ def write(runs_folder, work, output):
                                 f"{difference * 1e3:+.1f} mV")
         agreement_rows.append(cells)
 
+    field_sections = []
     for corner in CORNERS:
-        code = trim.pick_code(limiterfit.limit_voltage(runs[corner, 27][0], trim.CENTRE_CODE))
+        parameters = runs[corner, 27][0]
+        if parameters is None:
+            trimmed_rows.append([corner, "no fit at 27 C"] + [""] * len(TEMPERATURES))
+            field_sections.append(f"At {corner}: no fit at 27 C, so no sweep.\n")
+            continue
+        code = trim.pick_code(limiterfit.limit_voltage(parameters, trim.CENTRE_CODE))
         cells = [corner, str(code)]
         for temperature in TEMPERATURES:
-            value = limiterfit.limit_voltage(runs[corner, temperature][0], code)
+            fit_there = runs[corner, temperature][0]
+            if fit_there is None:
+                cells.append("no fit")
+                continue
+            value = limiterfit.limit_voltage(fit_there, code)
             passed = VLIM_LIMITS[0] <= value <= VLIM_LIMITS[1]
             cells.append(f"{value:.3f}" + ("" if passed else " (fails)"))
             if not passed:
                 failures.append(f"trimmed V_Lim at {corner}, {temperature} C: {value:.3f} V")
         trimmed_rows.append(cells)
 
-    field_sections = []
-    for corner in CORNERS:
-        parameters = runs[corner, 27][0]
-        code = trim.pick_code(limiterfit.limit_voltage(parameters, trim.CENTRE_CODE))
         sweeps = field_sweep(parameters, code, work / "field" / corner)
         rows = []
         for ohms, (vsource, vrec, ishunt) in sweeps.items():
@@ -213,7 +242,7 @@ def write(runs_folder, work, output):
     failure_text = ("\n".join(f"- {failure}" for failure in failures) if failures
                     else "No record misses its criterion.")
     text = RECORDS.format(
-        commit=commit(),
+        commit=commit(runs_folder),
         parameters=list_table(["Corner", "vlim (V)", "step (mV)", "slope (S)", "knee (mV)", "iq (nA)",
                                "iq_exponent", "vlim_error (mV)"], parameter_rows),
         codes=list_table(["Corner"] + [str(code) for code in CODES], code_rows),
@@ -282,6 +311,9 @@ model extrapolates its slope, and "fails" where the shunt conducts more than
 {field}
 5 Misses
 ========
+
+Every run that failed and every figure that misses its criterion is listed
+here.
 
 {failures}
 """

@@ -1,0 +1,213 @@
+==================
+rivclamp datasheet
+==================
+
+rivclamp is a trimmed shunt limiter hard macro for the rectified supply
+V_rec of a passive UHF RFID tag, on SKY130 (sky130A). When V_rec reaches the
+limit V_Lim, a g5v0d10v5 NMOS shunt sinks the rectifier's excess current, up
+to 2 mA, and holds V_rec at 2.00 V ±70 mV after trim across process, -20 to
+70 C and field strength. Below the limit the macro draws 82 nA at 1.5 V
+(tt, 27 C). An all-MOS subthreshold reference, built on a PMOS diode with
+gate, drain and source tied, sets the limit through a trimmed sampler and a
+two-stage Miller amplifier.
+
+1 Block diagram
+===============
+
+.. code-block:: text
+
+    VREC ─────┬───────────────┬────────────────────┬─────────────── VCLAMP
+              │               │                    │                   │
+        ┌─────┴─────┐  ┌──────┴──────┐     ┌───────┴───────┐    ┌──────┴──────┐
+        │ reference │  │   sampler   │     │ error amp     │GATE│    shunt    │
+        │      VREF ├──┼─────────────┼────►│ VREF      OUT ├───►│  g5v0d10v5  │
+        │      VBP  ├──┼─────────────┼────►│ VBP           │    └──────┬──────┘
+        │     READY ├──┼─────────────┼────►│ READY         │           │
+        └─────┬─────┘  │       VSAMP ├────►│ VFB           │           │
+              │        │   TRIM[3:0] │     └───────┬───────┘           │
+    VSS ──────┴────────┴─────────────┴─────────────┴───────────────────┘
+              └──── rivclamp_core ───┘
+
+The loop closes through the storage capacitor on V_rec. The second stage's
+source is VREC, so V_rec reaches the shunt gate directly, which is the
+loop's proportional path, and the first stage adds integral action through
+the Miller capacitor. Until READY rises, a hold keeps the shunt off and a
+coarse clamp that needs no reference limits V_rec.
+
+2 Pins
+======
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VREC
+     - supply
+     - Rectified supply, sensed by the sampler and supplying every block
+   * - VCLAMP
+     - inout
+     - Shunt drain. Join it to VREC at the storage capacitor, outside the
+       macro, so that the shunt current does not flow in the sense path.
+   * - VSS
+     - ground
+     - Ground of every block and of the shunt
+   * - TRIM0 to TRIM3
+     - input
+     - Static trim word, high at VREC and low at VSS; code 8 (TRIM3 high) is
+       the centre code
+
+3 Operating conditions
+======================
+
+The macro is specified and characterised under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Note
+   * - V_rec below the limit
+     - 0.9 V to V_Lim
+     - READY rises once the reference has settled
+   * - Excess rectifier current
+     - 10 uA to 2 mA
+     - regulated; see Section 3.1 below 10 uA
+   * - Storage capacitance on V_rec
+     - 1 nF
+     - the loop was characterised with 1 nF
+   * - Open-circuit voltage of the rectifier
+     - 2.6 to 5.0 V
+     - behind its own source resistance
+   * - Temperature
+     - -20 to 70 C
+     -
+   * - Trim word
+     - static, tied to VREC or VSS
+     - the pins drive the gates of 5 V switches
+
+3.1 Small excess current
+------------------------
+
+At the smallest excess currents the shunt current stops falling, at 0.34 uA
+(ss, -20 C) to 1.78 uA (ff, 70 C), and the macro's own supply current falls
+instead, from 2.5 uA in regulation at tt.
+When the source gives less than that, V_rec moves below the limit and the
+loop can ring by up to 20 mV at about 1.4 kHz for several milliseconds. No
+row of the specification covers this range, and it was seen in single runs
+at tt only (design failure notes, Section 6.3).
+
+4 Absolute ratings
+==================
+
+The limits below are set by the devices that see V_rec and by what the
+benches have shown. No bench checks the terminal voltages of each device
+against its kit rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - What sets it
+   * - Peak V_rec in a surge
+     - 3.0 V
+     - the project's surge rows; V_rec peaks at 2.74 V worst when a 5.0 V
+       field arrives before the reference is up
+   * - Open-circuit voltage of the rectifier
+     - 5.0 V
+     - the highest field of the surge benches
+   * - Shunt current
+     - 2 mA
+     - the specified range; the field record lists where it is passed
+
+The devices that see the full V_rec are 5 V parts (g5v0d10v5). The sampler
+divides V_rec across eight thin-oxide units, and the reference's thin-oxide
+devices hang below 5 V mirrors.
+
+5 Trim procedure
+================
+
+The code is picked once, at 27 C:
+
+1. Set the code to 8 and feed the macro 100 uA of excess current from a
+   source of at least 2.6 V behind its resistance.
+2. Measure V_Lim, the V_rec at 100 uA of shunt current.
+3. Set the code to 8 + round((2.00 V - V_Lim) / 25 mV), clamped to 0 to 15.
+
+The design step is 25 mV per code. The fitted step is STEP_RANGE (Section 7),
+which the routine's rounding absorbs at every corner, and the trim range
+covers V_Lim at code 8 from 1.81 to 2.21 V. The routine is
+rivclamp/trim.py, with its unit tests.
+
+6 Results
+=========
+
+RESULTS_TEXT
+
+7 Limiter model
+===============
+
+A Verilog-A model, model/rivclamp_limiter.va, stands in for the macro in a
+tag-level simulation. It has the macro's pins and two parts, a supply
+current and a shunt current that turns on at the trimmed limit:
+
+.. code-block:: text
+
+    I_supply = iq * (V_rec / 1.5 V)^iq_exponent
+    V_Lim    = vlim + step * (code - 8)
+    I_shunt  = slope * knee * ln(1 + exp((V_rec - V_on) / knee))
+    V_on     = V_Lim - knee * ln(exp(100 uA / (slope * knee)) - 1)
+
+The model bench fits the parameters at each corner to the transistor curves
+at codes 8 and 12 and the supply current at 1.5 and 1.9 V. The table gives
+the fit of the datasheet run.
+
+MODEL_TABLE
+
+The model leaves out the amplifier's own current in regulation (2.5 uA at
+tt), and its slope and knee stop at the fit's bounds wherever the
+transistors hold V_rec within a fraction of a millivolt. The long records
+(doc/records.rst) compare it with the transistors at codes 0, 8 and 15 and
+sweep it against the field.
+
+8 Curves
+========
+
+The plots below come from one `make datasheet` run of commit DATASHEET_RUN,
+on the extracted core with the schematic amplifier and shunt, unless a plot
+says model.
+
+Shunt current at code 8, transistors and model, at the three corners:
+
+.. image:: shunt_current.png
+
+Trimmed V_Lim against temperature, and V_Lim against code at tt:
+
+.. image:: vlim_temperature.png
+
+.. image:: vlim_code.png
+
+V_ref against temperature at 100 uA of shunt current:
+
+.. image:: vref_temperature.png
+
+Power-up on the specification's 0 to 2.2 V ramp in 20 us, tt:
+
+.. image:: powerup.png
+
+Loop gain and phase at the shunt gate at 10 uA, 100 uA and 2 mA, tt:
+
+.. image:: loop.png
+
+Supply current below the limit, trimmed, at the three corners:
+
+.. image:: supply_current.png
+
+The drawn core, 57.36 um by 80.89 um:
+
+.. image:: core_layout.png

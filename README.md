@@ -15,6 +15,13 @@ MOSFET Voltage Limiter for Low Power Applications" (Rayat and Dastanian),
 Section 2.1. A two-stage Miller amplifier compares a diode-stack sample of
 V_rec with V_ref and drives the shunt gate.
 
+The integrator's document is the datasheet, `doc/datasheet.rst`. The
+macro is signed off by `signoff`, the sign-off command installed on the
+machine, which the project needs and does not contain. Only the last line
+`SIGNOFF PASS` of a `signoff run` is a sign-off, and the runs of this
+version end in `SIGNOFF OPEN` (Section 2). The macro has no logic, so no
+logic bench, Icarus reset test or OpenROAD flow applies to it.
+
 ## 1 Block diagram
 
 ```
@@ -31,18 +38,7 @@ V_rec with V_ref and drives the shunt gate.
            └──── rivclamp_core ───┘
 ```
 
-## 2 Pins
-
-The macro has the pins below. VREF, VBP, READY and VSAMP are internal nets.
-
-| Pin | Type | Description |
-|---|---|---|
-| VREC | supply | Rectified supply; sensed by the sampler and supplying every block |
-| VCLAMP | inout | Shunt drain, joined to VREC at the storage capacitor outside the macro |
-| VSS | ground | Ground of every block and of the shunt |
-| TRIM0 to TRIM3 | input | Static trim word, high is VREC, low is VSS; code 8 is the centre |
-
-## 3 Results
+## 2 Results
 
 Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
 resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
@@ -97,6 +93,17 @@ specified ranges, and those figures are kept in `doc/crossings.rst`.
 Everything not met, and every part of the specification not built yet, is
 listed in `signoff/pending`, which CI prints.
 
+## 3 Pins
+
+The macro has the pins below. VREF, VBP, READY and VSAMP are internal nets.
+
+| Pin | Type | Description |
+|---|---|---|
+| VREC | supply | Rectified supply; sensed by the sampler and supplying every block |
+| VCLAMP | inout | Shunt drain, joined to VREC at the storage capacitor outside the macro |
+| VSS | ground | Ground of every block and of the shunt |
+| TRIM0 to TRIM3 | input | Static trim word, high is VREC, low is VSS; code 8 is the centre |
+
 ## 4 Drawn core
 
 The reference and the sampler with its trim switches form rivclamp_core, which
@@ -119,7 +126,60 @@ set back to its drawn junction, and the macro's configuration simulates
 every bench on that copy. The comparison of schematic and extracted figures
 is kept in the design failure notes, Section 5.4.
 
-## 5 Use
+## 5 Limiter model
+
+`model/rivclamp_limiter.va` models the macro between its pins for
+tag-level simulation. OpenVAF compiles it into `build/model/` in
+`make all`. It holds only continuous-time equations:
+
+```
+I_supply = iq * (V_rec / 1.5 V)^iq_exponent                    VREC to VSS
+V_Lim    = vlim + step * (code - 8)
+V_on     = V_Lim - knee * ln(exp(100 uA / (slope * knee)) - 1)
+I_shunt  = slope * knee * ln(1 + exp((V_rec - V_on) / knee))   VCLAMP to VSS
+```
+
+The code is read from TRIM0 to TRIM3, each high above half of V_rec, and the
+shunt current also falls to zero with its drain voltage below about 0.1 V.
+The model bench (`rivclamp/modelbench.py`) simulates the transistors at the
+run's corner in the rectifier bench model. The servo holds 100 uA of shunt
+current, which gives V_Lim, and is then frozen, and the field of the fixed
+source is stepped so that the excess current runs from 100 nA to 2 mA at
+codes 8 and 12. A stiff source gives the supply current at 1.5 and 1.9 V.
+`rivclamp/limiterfit.py` fits the parameters to these points with scipy,
+weighing every point in volts, and the compiled model then runs through the
+same rectifier bench. vlim_error is the difference of V_Lim at 100 uA
+between model and transistors, and row model_vlim holds it to 20 mV at tt.
+The fit of MODEL_RUN at tt is given below.
+
+| Parameter | Meaning | tt |
+|---|---|---|
+| vlim | V_Lim at code 8 | 1.99988 V |
+| step | V_Lim per code | 25.66 mV |
+| slope | shunt conductance above the knee | 56.6 S |
+| knee | width of the turn-on | 20 uV |
+| iq | supply current at 1.5 V | 82.3 nA |
+| iq_exponent | power of V_rec in the supply current | 3.16 |
+| vlim_error | model against transistors at 100 uA | below 0.01 mV |
+
+The bench prints V_rec to 10 uV, so a vlim_error under that reads zero. The
+amplifier's integral action holds V_rec within a fraction of a millivolt
+from 1 uA to 2 mA of shunt current, so the fitted curve is nearly vertical,
+and the knee can stop at the fit's bound of 10 uV (design failure notes,
+Section 6.5). The model leaves out the amplifier's own current in
+regulation, 2.5 uA at tt.
+
+The planted fault `tests/faults/trim_swap.patch` swaps TRIM0 and TRIM3 where
+the top level wires the trim word. In single-corner runs of the patched tree
+at tt, the clamp bench reads V_Lim = 1.822 V, so clamp_tt fails, and the
+model bench's fitted vlim moves from 1.9998 to 1.8219 V.
+
+`make records` runs the model and code benches at every corner and at -20,
+27 and 70 C, and writes `doc/records.rst`: the model's V_Lim at all 16 codes
+against the transistors at codes 0, 8 and 15, the trimmed V_Lim, and V_rec
+against the field strength from the compiled model.
+
+## 6 Use
 
 The project needs ngspice 45, Python 3.11 with the packages of
 `requirements.txt`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
@@ -128,21 +188,28 @@ of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
 ```
+make all        # test sweeps, the compiled model, the drawn core and its extraction
 make typical    # whole macro at typical: V_Lim (clamp bench) and quiescent current
 make test       # unit tests, then signoff run on each configuration in signoff/
+make records    # long records on the fitted model, into doc/records.rst (outside CI)
+make datasheet  # plot data of the datasheet, and its PNGs in doc/ (outside CI)
+make crossings  # shortest benches at the crossings of the ranges (outside CI)
 ```
 
 One bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold`.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; `rivclamp.spice` is the top level |
 | benches | plain ngspice decks, one per bench of the sign-off configuration, and `rectifier.sp`, the rectifier bench model with its current servo |
-| rivclamp | trim routine, ngspice runner, the command benches (trim, loop, core comparison, drawn-diode runs) |
+| rivclamp | trim routine, model fit, ngspice runner, the command benches (trim, loop, model, code, core comparison, drawn-diode runs) and the records writer |
+| model | the Verilog-A limiter model |
 | layout | the core's layout script and its picture |
 | crossings | configuration of the crossing corners, run outside CI with `make crossings` |
+| records | configuration of the long records, run outside CI with `make records` |
+| datasheet | configuration and benches of the datasheet's plots, run outside CI with `make datasheet` |
 | tests | unit tests; `tests/cases` holds the inputs they read, written by `make_cases.py` |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | plan review table, design failure notes, crossing runs and the layout picture |
+| doc | datasheet and its plots (`plots.py`), plan review table, design failure notes, crossing runs, long records and the layout picture |
