@@ -289,6 +289,16 @@ are listed below with their causes, and each stands in signoff/pending.
   ss_cold corner.
 * At ss_cold_passives_low vref_settle reads 223 us. READY rises at 217 us
   there, and the amplifier's kick on VREF when the hold is released takes
-  V_ref out of the 1 % band once more.
+  V_ref out of the 1 % band once more. Five changes were run in the power-up
+  bench at that crossing, on Magic's netlist of the core with devices edited
+  by hand (commit d4821b0, one run each). The base netlist gave 223.1 us.
+  The VREF cascode of Design failures 1.8 gave 348.4 us, the doubled master
+  247.7 us, the core's MIM capacitor from VREF to VSS at 27 by 27 um in
+  place of 19 by 19 um 280.4 us, and at 13 by 13 um 217.4 us. The last with
+  the READY timer's MIM capacitor at 18 by 18 um in place of 20 by 20 um
+  gave 185.3 us and met the row there, but at the signed-off ss_cold corner
+  it pulled vref_settle from 109 to 227 us, ready_vref_slowramp to 2.47 %
+  and ready_vref_surge from 0.9 V to 6.71 %, so it was not kept. The row
+  needs the faster VREF branch of Design failures 1.9.
 * The phase margin at ff_cold_strong is 48.9 deg, met with 3.9 deg to
   spare, after C_c was raised to 1.5 pF (Design failures, 3.10).

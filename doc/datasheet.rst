@@ -95,11 +95,11 @@ The macro is specified and characterised under the conditions below.
 
 At the smallest excess currents the shunt current stops falling, at 0.34 uA
 (ss, -20 C) to 1.78 uA (ff, 70 C), and the macro's own supply current falls
-instead, from 2.5 uA in regulation at tt.
-When the source gives less than that, V_rec moves below the limit and the
-loop can ring by up to 20 mV at about 1.4 kHz for several milliseconds. No
-row of the specification covers this range, and it was seen in single runs
-at tt only (design failure notes, Section 6.3).
+instead, from 2.5 uA in regulation at tt. When the source gives less than
+that, V_rec moves below the limit and the loop can ring by up to 20 mV at
+about 1.4 kHz for several milliseconds. No row of the specification covers
+this range, and the ringing was seen in single runs at tt only (design
+failure notes, Section 6.3).
 
 4 Absolute ratings
 ==================
@@ -139,15 +139,130 @@ The code is picked once, at 27 C:
 2. Measure V_Lim, the V_rec at 100 uA of shunt current.
 3. Set the code to 8 + round((2.00 V - V_Lim) / 25 mV), clamped to 0 to 15.
 
-The design step is 25 mV per code. The fitted step is STEP_RANGE (Section 7),
-which the routine's rounding absorbs at every corner, and the trim range
-covers V_Lim at code 8 from 1.81 to 2.21 V. The routine is
-rivclamp/trim.py, with its unit tests.
+The design step is 25 mV per code. At 27 C the fitted step is 25.60 to
+25.69 mV at the three process corners (long records), so the design step
+is 0.6 to 0.7 mV per code short, which adds under 6 mV at code 0 or 15. The step is proportional
+to absolute temperature, 21.3 mV at -20 C and 29.3 mV at 70 C, and that term
+is part of the trimmed V_Lim error budget. The code reaches eight steps down
+and seven up from code 8. The routine is rivclamp/trim.py, with its unit
+tests.
 
 6 Results
 =========
 
-RESULTS_TEXT
+The table below gives the specification's rows from one full
+`signoff run` of each configuration at commit d4821b0. Each worst figure is
+taken over tt, ss_cold (ss, 2.6 V field, -20 C) and ff_hot (ff, 5.0 V field,
+70 C), or over the 30 mismatch samples at tt. "Transistors" means the drawn core as extracted by Magic, with its
+reference diode's junction set back to the drawn strips, together with the
+schematic amplifier and shunt. "Extracted core" means the core alone.
+"Model and transistors" compares the fitted model with those transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - From
+     - Status
+   * - vlim_trimmed, -20 to 70 C
+     - 1.93 to 2.07 V
+     - 1.961 to 2.010 V
+     - transistors
+     - met
+   * - vlim_trimmed_mismatch, 30 samples
+     - 1.97 to 2.03 V
+     - 1.983 to 2.009 V
+     - transistors
+     - met
+   * - V_Lim spread before trim, sigma
+     - reported
+     - 37.2 mV
+     - transistors
+     - reported
+   * - clamp_tt, V_Lim at code 8
+     - 1.90 to 2.10 V
+     - 2.000 V
+     - transistors
+     - met
+   * - clamp_full, V_rec at 2 mA
+     - 1.70 to 2.40 V
+     - 1.935 to 2.049 V
+     - transistors
+     - met
+   * - iq at 1.5 V, tt
+     - 200 nA
+     - 82.4 nA
+     - transistors
+     - met
+   * - load_regulation, 10 uA to 2 mA
+     - 100 mV
+     - -1.40 to 0.15 mV
+     - transistors
+     - met
+   * - limit_cycle at 100 uA
+     - 20 mV
+     - 0.16 mV
+     - transistors
+     - met
+   * - phase_margin
+     - 45 deg min
+     - 69.2 deg
+     - transistors
+     - met
+   * - gain_margin
+     - 10 dB min
+     - 50.0 dB
+     - transistors
+     - met
+   * - powerup_shunt below 1.7 V
+     - 5 uA
+     - 0.80 uA
+     - transistors
+     - met
+   * - vref_settle to 1 %
+     - 200 us
+     - 134.0 us
+     - transistors
+     - met
+   * - vref_drift, -20 to 70 C
+     - 150 ppm/C
+     - 86.9 ppm/C
+     - transistors
+     - met
+   * - core_vref_drift, Magic's netlist
+     - 150 ppm/C
+     - 180.9 ppm/C
+     - extracted core
+     - open, tool
+   * - core_vref_drift_drawn, drawn junction
+     - 150 ppm/C
+     - 78.2 ppm/C
+     - extracted core
+     - met
+   * - model_vlim, tt
+     - 20 mV
+     - 0.00 mV
+     - model and transistors
+     - met
+   * - overshoot, 200 uA step (stretch)
+     - 400 mV
+     - 714 mV
+     - transistors
+     - missed
+   * - line_regulation (stretch)
+     - 0.5 %/V
+     - 2.72 %/V
+     - transistors
+     - missed
+
+Both runs end in SIGNOFF OPEN, which is not a sign-off. The project's own
+rows, among them the READY and release rows that stay open, are in the
+README's results, and every open item is in signoff/pending with its best
+figure and reason. core_vref_drift is open because Magic counts one strip
+of the reference diode twice, and the row on the drawn junction stands in
+for it.
 
 7 Limiter model
 ===============
@@ -164,10 +279,53 @@ current and a shunt current that turns on at the trimmed limit:
     V_on     = V_Lim - knee * ln(exp(100 uA / (slope * knee)) - 1)
 
 The model bench fits the parameters at each corner to the transistor curves
-at codes 8 and 12 and the supply current at 1.5 and 1.9 V. The table gives
-the fit of the datasheet run.
+at codes 8 and 12 and the supply current at 1.5 and 1.9 V. The table below
+gives the fit of the model bench in the datasheet run (Section 8). A knee of
+10 uV is the fit's lower bound, and the bench prints V_rec to 10 uV.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt, 27 C
+     - ss, -20 C
+     - ff, 70 C
+   * - vlim
+     - V_Lim at code 8 (V)
+     - 1.99988
+     - 1.93597
+     - 2.04862
+   * - step
+     - V_Lim per code (mV)
+     - 25.66
+     - 21.28
+     - 28.94
+   * - slope
+     - shunt conductance above the knee (S)
+     - 56.6
+     - 26.8
+     - 61.4
+   * - knee
+     - width of the turn-on (uV)
+     - 20
+     - 10
+     - 26
+   * - iq
+     - supply current at 1.5 V (nA)
+     - 82.3
+     - 19.4
+     - 317.8
+   * - iq_exponent
+     - power of V_rec in the supply current
+     - 3.16
+     - 3.53
+     - 2.59
+   * - vlim_error
+     - model against transistors at 100 uA (mV)
+     - under 0.01
+     - 0.07
+     - under 0.01
 
 The model leaves out the amplifier's own current in regulation (2.5 uA at
 tt), and its slope and knee stop at the fit's bounds wherever the
@@ -178,7 +336,7 @@ sweep it against the field.
 8 Curves
 ========
 
-The plots below come from one `make datasheet` run of commit DATASHEET_RUN,
+The plots below come from one `make datasheet` run of commit 47f763e,
 on the extracted core with the schematic amplifier and shunt, unless a plot
 says model.
 

@@ -220,8 +220,8 @@ answered by a change in the design and kept as a row, a run or a test.
        drags X low, so the second stage crowbars tens of uA for the rest
        of the dip, and the release row misses after three attempts.
      - serious
-     - Not built yet. An output stage whose pull-down grows with the error
-       is planned once the specification is built.
+     - Not built. The planned fix is an output stage whose pull-down grows
+       with the error; this version does not have it.
      - release_undershoot, open with its figures in signoff/pending
    * - 20
      - The loop bench imported the ngspice runner, point parser and servo

@@ -15,7 +15,7 @@ MOSFET Voltage Limiter for Low Power Applications" (Rayat and Dastanian),
 Section 2.1. A two-stage Miller amplifier compares a diode-stack sample of
 V_rec with V_ref and drives the shunt gate.
 
-The integrator's document is the datasheet, `doc/datasheet.rst`. The
+The integrator's document is the [datasheet](doc/datasheet.rst). The
 macro is signed off by `signoff`, the sign-off command installed on the
 machine, which the project needs and does not contain. Only the last line
 `SIGNOFF PASS` of a `signoff run` is a sign-off, and the runs of this
@@ -44,7 +44,7 @@ Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
 resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
 capacitors), where the voltage is the open-circuit voltage of the rectifier
 bench model. The table below gives the figures of one full
-`signoff run signoff/rivclamp.toml` of commit ce498d9, in which every bench
+`signoff run signoff/rivclamp.toml` of commit d4821b0, in which every bench
 simulated the extracted core (Section 4) with the schematic amplifier and
 shunt. Where a bench gives two values, they are the two starts or steps that
 its row names.
@@ -66,7 +66,7 @@ its row names.
 | vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 86.9 | 36.4 | met |
 | line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.72 | 0.043 | 2.04 | missed |
 | overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 714, 166 mV | 661, 145 mV | 659, 187 mV | missed |
-| model_vlim | 20 mV | no bench | | | pending |
+| model_vlim (model against transistors) | 20 mV | 0.00 mV | | | met |
 | slowramp_shunt (own) | 5 uA | 0.020 uA | 0.015 uA | 0.029 uA | met |
 | slowramp_vref (own) | 1 % | 0.019 % | 0.071 % | 0.009 % | met |
 | ready_vref_powerup (own) | 2 % | 0.24 % | 0.93 % | 0.03 % | met |
@@ -83,7 +83,7 @@ its row names.
 
 Rows marked own belong to the project and are not locked. The core's own
 configuration, `signoff/rivclamp_core.toml`, adds the rows of the drawn
-core. From one `signoff run signoff/rivclamp_core.toml` of commit ce498d9,
+core. From one `signoff run signoff/rivclamp_core.toml` of commit d4821b0,
 core_vref_drift on Magic's netlist reads 113.2, 180.9 and 80.6 ppm/C (tt,
 ss_cold, ff_hot) and stays open with a reason that names the tool
 (Section 4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.2
@@ -150,7 +150,7 @@ codes 8 and 12. A stiff source gives the supply current at 1.5 and 1.9 V.
 weighing every point in volts, and the compiled model then runs through the
 same rectifier bench. vlim_error is the difference of V_Lim at 100 uA
 between model and transistors, and row model_vlim holds it to 20 mV at tt.
-The fit of MODEL_RUN at tt is given below.
+The table gives the fit at tt in the full signoff run of commit d4821b0.
 
 | Parameter | Meaning | tt |
 |---|---|---|
