@@ -13,13 +13,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rivclamp.loopbench import AC_BODY, TARGETS, loop_point, print_point
+from rivclamp.loopbench import AC_BODY, TARGETS, loop_point, point_label, print_point
 from rivclamp.ngspice import BenchError
-
-
-def label(target):
-    """File label of a shunt current: 10ua, 100ua, 2000ua."""
-    return f"{target * 1e6:g}ua"
 
 
 def bode_body(bode_file):
@@ -46,7 +41,7 @@ def check_bode(path):
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     for target in TARGETS:
-        bode_file = directory / f"bode_{label(target)}.dat"
+        bode_file = directory / f"bode_{point_label(target)}.dat"
         values = loop_point(directory, target, bode_body(bode_file.name))
         check_bode(bode_file)
         print_point(values)

@@ -91,15 +91,22 @@ def supply_current(vrec, parameters):
 # Fit
 # ============================================================================
 
-def curve_points(path, lowest=50e-9):
-    """V_rec and shunt current of a curve file, points with a shunt current above lowest."""
+def curve_points(path):
+    """V_rec and shunt current of a curve file.
+
+    Where the file has a settled column, as the model bench writes it, only
+    the rows marked 1 are kept.
+    """
     try:
         sweep = trim.read_sweep(path)
     except trim.TrimError as error:
         raise FitError(str(error)) from None
-    keep = sweep["ishunt"] > lowest
-    if keep.sum() < 3:
-        raise FitError(f"{path}: fewer than three points above {lowest * 1e9:g} nA of shunt current")
+    if "settled" not in sweep:
+        return sweep["vrec"], sweep["ishunt"]
+    settled = sweep["settled"]
+    if not np.all((settled == 0) | (settled == 1)):
+        raise FitError(f"{path}: a settled flag other than 0 or 1")
+    keep = settled == 1
     return sweep["vrec"][keep], sweep["ishunt"][keep]
 
 

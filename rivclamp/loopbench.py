@@ -108,9 +108,14 @@ echo "point gain_margin = $&gain_margin"
 # Bench
 # ============================================================================
 
+def point_label(target):
+    """File label of a shunt current: 10ua, 100ua, 2000ua."""
+    return f"{target * 1e6:g}ua"
+
+
 def loop_point(directory, target, body=AC_BODY):
     """Settle at the target shunt current, then run the probe body there."""
-    label = f"{target * 1e6:g}ua"
+    label = point_label(target)
 
     # settled state from power-up, servo on the target current
     state_file = directory / f"state_{label}.dat"

@@ -116,9 +116,19 @@ pre_osdi {OSDI}
 ndut vrec vclamp 0 {trim_connections(code)} limiter"""
 
 
+def hold_measures():
+    """V_Lim and shunt current over the last window of the servo's hold."""
+    window = f"from={HOLD_END - HOLD_WINDOW:.6g} to={HOLD_END:.6g}"
+    return [f"meas tran vlim avg v(vrec) {window}",
+            f"meas tran ilim avg i(v.xsource.vsense) {window}",
+            'echo "point vlim = $&vlim"',
+            'echo "point ilim = $&ilim"']
+
+
 def hold_deck(title, dut):
     """The servo's hold at 100 uA alone: V_Lim, and the supply current there."""
-    start = HOLD_END - HOLD_WINDOW
+    window = f"from={HOLD_END - HOLD_WINDOW:.6g} to={HOLD_END:.6g}"
+    measures = "\n".join(hold_measures())
     return f"""* rivclamp model bench, {title}
 .include {os.environ["SIGNOFF_HEADER"]}
 {dut}
@@ -129,13 +139,10 @@ def hold_deck(title, dut):
 .control
 save v(vrec) v(voc) v(xsource.gsource) i(v.xsource.vsense)
 tran 0.1u {HOLD_END:.6g} 0 0.5u
-meas tran vlim avg v(vrec) from={start:.6g} to={HOLD_END:.6g}
-meas tran ilim avg i(v.xsource.vsense) from={start:.6g} to={HOLD_END:.6g}
-meas tran gsource avg v(xsource.gsource) from={start:.6g} to={HOLD_END:.6g}
-meas tran voc avg v(voc) from={start:.6g} to={HOLD_END:.6g}
+{measures}
+meas tran gsource avg v(xsource.gsource) {window}
+meas tran voc avg v(voc) {window}
 let isupply = gsource*(voc - vlim) - ilim
-echo "point vlim = $&vlim"
-echo "point ilim = $&ilim"
 echo "point isupply = $&isupply"
 .endc
 .end
@@ -144,10 +151,7 @@ echo "point isupply = $&isupply"
 
 def curve_deck(title, dut, iq_hold):
     end = level_times()[-1][1]
-    measures = [f"meas tran vlim avg v(vrec) from={HOLD_END - HOLD_WINDOW:.6g} to={HOLD_END:.6g}",
-                f"meas tran ilim avg i(v.xsource.vsense) from={HOLD_END - HOLD_WINDOW:.6g} to={HOLD_END:.6g}",
-                'echo "point vlim = $&vlim"',
-                'echo "point ilim = $&ilim"']
+    measures = hold_measures()
     for index, ((_, _, dwell), (_, stop)) in enumerate(zip(LEVELS, level_times())):
         tenth = dwell / 10
         measures += [
@@ -207,14 +211,19 @@ echo "point vref = $&vref"
 # Results
 # ============================================================================
 
+def check_hold(values, name):
+    if abs(values["ilim"] / trim.LIMIT_AMPS - 1) > 0.01:
+        raise BenchError(f"{name}: shunt current {values['ilim']:.4g} A at the hold misses 100 uA by more than 1 %")
+
+
 def curve(log, name):
-    """The hold point and every level, checked for settling and written out."""
+    """The hold point and every level as rows of V_rec, shunt current and
+    whether the level settled."""
     values = points(log)
     expected = {"vlim", "ilim"} | {f"{kind}{index}" for index in range(len(LEVELS)) for kind in "vwi"}
     if set(values) != expected:
         raise BenchError(f"{name}: printed {sorted(set(values) ^ expected)} out of place")
-    if abs(values["ilim"] / trim.LIMIT_AMPS - 1) > 0.01:
-        raise BenchError(f"{name}: shunt current {values['ilim']:.4g} A at the hold misses 100 uA by more than 1 %")
+    check_hold(values, name)
 
     rows = [(values["vlim"], values["ilim"], 1)]
     for index, (amps, _, _) in enumerate(LEVELS):
@@ -232,8 +241,7 @@ def hold_point(directory, name, dut):
     values = points(simulate(directory, name, hold_deck(name, dut)))
     if set(values) != {"vlim", "ilim", "isupply"}:
         raise BenchError(f"{name}: printed {sorted(values)}")
-    if abs(values["ilim"] / trim.LIMIT_AMPS - 1) > 0.01:
-        raise BenchError(f"{name}: shunt current {values['ilim']:.4g} A misses 100 uA by more than 1 %")
+    check_hold(values, name)
     if not 0 < values["isupply"] < 0.5 * trim.LIMIT_AMPS:
         raise BenchError(f"{name}: supply current {values['isupply']:.4g} A at the hold")
     return values
@@ -268,9 +276,8 @@ def main():
         log = simulate(directory, name, curve_deck(name, transistors(code), iq_hold))
         vlim, rows = curve(log, name)
         write_curve(directory / f"{name}.dat", rows, f"shunt current of the transistors at code {code}")
-        settled = rows[:, 2] == 1
-        unsettled += int((~settled).sum())
-        curves[code] = (rows[settled, 0], rows[settled, 1])
+        unsettled += int((rows[:, 2] == 0).sum())
+        curves[code] = limiterfit.curve_points(directory / f"{name}.dat")
         vlim_transistors[code] = vlim
 
     parameters, rms = limiterfit.fit(curves, {low: supply["ilow"], high: supply["ihigh"]})

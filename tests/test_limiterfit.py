@@ -84,6 +84,22 @@ def test_garbled_file(name):
         limiterfit.curve_points(CASES / name)
 
 
+def test_unsettled_rows_left_out(tmp_path):
+    path = tmp_path / "curve.dat"
+    path.write_text("vrec ishunt settled\n2.0001 1e-4 1\n1.9990 3e-7 0\n2.0003 2e-3 1\n")
+    vrec, ishunt = limiterfit.curve_points(path)
+
+    assert list(vrec) == [2.0001, 2.0003]
+    assert list(ishunt) == [1e-4, 2e-3]
+
+
+def test_settled_flag_must_be_0_or_1(tmp_path):
+    path = tmp_path / "curve.dat"
+    path.write_text("vrec ishunt settled\n2.0001 1e-4 1\n1.9990 3e-7 0.5\n2.0003 2e-3 1\n")
+    with pytest.raises(limiterfit.FitError, match="settled"):
+        limiterfit.curve_points(path)
+
+
 def test_centre_code_needed():
     known = curves()
     with pytest.raises(limiterfit.FitError, match="code 8"):
