@@ -153,7 +153,10 @@ tests.
 The table below gives the specification's rows from one full
 `signoff run` of each configuration at commit d4821b0. Each worst figure is
 taken over tt, ss_cold (ss, 2.6 V field, -20 C) and ff_hot (ff, 5.0 V field,
-70 C), or over the 30 mismatch samples at tt. "Transistors" means the drawn core as extracted by Magic, with its
+70 C), or over the 30 mismatch samples at tt. Every figure comes from code 8
+at every corner, except vlim_trimmed and vlim_trimmed_mismatch, which use the
+code that the trim routine picks at 27 C (8 at tt, 11 at ss_cold and 5 at
+ff_hot, and each mismatch sample its own). "Transistors" means the drawn core as extracted by Magic, with its
 reference diode's junction set back to the drawn strips, together with the
 schematic amplifier and shunt. "Extracted core" means the core alone.
 "Model and transistors" compares the fitted model with those transistors.

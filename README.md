@@ -46,7 +46,10 @@ capacitors), where the voltage is the open-circuit voltage of the rectifier
 bench model. The table below gives the figures of one full
 `signoff run signoff/rivclamp.toml` of commit d4821b0, in which every bench
 simulated the extracted core (Section 4) with the schematic amplifier and
-shunt. Where a bench gives two values, they are the two starts or steps that
+shunt. Every figure comes from code 8 at every corner, except vlim_trimmed
+and vlim_trimmed_mismatch, which use the code that the trim routine picks at
+27 C (8 at tt, 11 at ss_cold and 5 at ff_hot, and each mismatch sample its
+own). Where a bench gives two values, they are the two starts or steps that
 its row names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
