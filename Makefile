@@ -9,6 +9,7 @@ CORNER  ?= tt
 CROSSING_CORNERS := ss_cold_strong ff_hot_weak ss_hot ff_cold_strong \
                     tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := powerup clamp loop surge
+SLOWSTART_CORNER := tt_hot
 
 .PHONY: all cases model layout extracted plot typical bench crossings records datasheet test pytest signoff clean
 
@@ -59,6 +60,9 @@ crossings:
 			tail -n 3 build/crossings/$$bench.$$corner.log; \
 		done; \
 	done
+	signoff sim crossings/crossings.toml slowstart --corner $(SLOWSTART_CORNER) \
+		> build/crossings/slowstart.$(SLOWSTART_CORNER).log 2>&1; \
+		tail -n 3 build/crossings/slowstart.$(SLOWSTART_CORNER).log
 	$(PYTHON) crossings/table.py build/crossings
 
 # model and code benches at every corner and at -20, 27 and 70 C, then the

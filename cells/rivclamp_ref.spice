@@ -186,6 +186,12 @@ XPIS  starve        VBP           VREC          VREC          sky130_fd_pr__pfet
 XPI1  ready_n       timer         starve        VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
 XNI1  ready_n       timer         VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=4     L=1    as=1.16   ad=1.16   ps=8.58   pd=8.58           $ threshold near 0.5 V
 XPH   ready_n       kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ holds READY low before VBP exists
+
+* READY must start low on every ramp, because the amplifier lets its hold go
+* when READY rises. A field gap of a millisecond leaves the timer near 0.5 V,
+* which XNI1 reads as high while V_rec is below about 1 V, so ready_n is
+* coupled to VREC.
+XCR   ready_n       VREC                                      sky130_fd_pr__cap_mim_m3_1    W=3.5   L=4.6                                                  $ about 35 fF, ready_n follows the ramp
 XPI2  ready_a       ready_n       VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
 XNI2  ready_a       ready_n       VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
 XPI3  ready_b       ready_a       VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=1     L=1    as=0.29   ad=0.29   ps=2.58   pd=2.58           $ logic
@@ -200,15 +206,16 @@ XNI4  READY         ready_b       VSS           VSS           sky130_fd_pr__nfet
 * Kick stays low while the loop is dead and injects into the diode and the
 * cascode bias. The capacitor keeps kick low on a fast ramp, against the gate
 * coupling of the injectors. Once the loop conducts, XPK pulls kick to VREC
-* and cuts the injection to leakage. XPK is 7.5 units strong, so the
-* injection ends sooner and V_ref overshoots less than with one unit.
-* While READY is high, XPKR ties kick to VREC. A rise of V_rec by 1 V in 1 us
-* left kick behind on its capacitor, the injectors turned on, V_ref rose by
-* 6 % and READY fell for 46 us (tt).
-XPKR  kick          ready_n       VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ holds kick while READY is high
+* and cuts the injection to leakage. Only XPK lifts kick, so nothing but the
+* reference's own current can end the start-up. At 7.5 units it ends the
+* injection soon, and it also keeps kick with V_rec when V_rec rises by 1 V
+* in 1 us.
 XPK   kick          VBP           VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=2     L=2    as=0.58   ad=0.58   ps=4.58   pd=4.58           $ release, 7.5 units
 XCK   kick          VSS                                       sky130_fd_pr__cap_mim_m3_1    W=10    L=10                                                   $ holds kick at 0.1 VREC
-XNK   kick          VSS           VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=4    as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ leakage discharge only
+* XNK must leak more than XPK while every bias is off on a slow ramp, when
+* VBP sits only tens of mV below VREC, or kick drifts up to V_rec at 70 C and
+* the start-up waits for leakage.
+XNK   kick          VSS           VSS           VSS           sky130_fd_pr__nfet_g5v0d10v5  W=1.68  L=0.8  nf=4   as=0.2436 ad=0.3654 ps=1.16   pd=2.58    $ four fingers, leakage only
 XPS1  diode         kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=20   as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ injection under 1 uA at 2.2 V
 XPS2  bias          kick          VREC          VREC          sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=20   as=0.1218 ad=0.1218 ps=1.42   pd=1.42           $ injection under 1 uA at 2.2 V
 

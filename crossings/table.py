@@ -19,6 +19,9 @@ NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 CONFIG = Path(__file__).resolve().parent / "crossings.toml"
 CORNERS = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"]]
 
+# corners that one bench alone runs at; every other bench runs at the rest
+ONLY = {"slowstart": ["tt_hot"]}
+
 # bench: (figure, heading, unit, digits, pick)
 COLUMNS = {
     "powerup": [("settle", "vref_settle", "us", 1, max),
@@ -33,7 +36,18 @@ COLUMNS = {
                 ("vrec_end", "V_rec at 300 us", "V", 3, None),
                 ("ready_time", "READY", "us", 1, None),
                 ("ready_vref_error", "V_ref error at READY", "%", 2, max)],
+    "slowstart": [("ishunt_max", "shunt below 1.7 V", "uA", 4, None),
+                  ("vrec_ready", "V_rec at READY", "V", 3, None),
+                  ("vrec_end", "V_rec at the end", "V", 4, None)],
 }
+
+
+def corners(bench):
+    """The crossings that a bench runs at, in the configuration's order."""
+    if bench in ONLY:
+        return ONLY[bench]
+    taken = {corner for names in ONLY.values() for corner in names}
+    return [corner for corner in CORNERS if corner not in taken]
 
 
 def figures(log, bench, corner):
@@ -65,7 +79,7 @@ def table(folder, bench):
     columns = COLUMNS[bench]
     complete = True
     rows = []
-    for corner in CORNERS:
+    for corner in corners(bench):
         path = folder / f"{bench}.{corner}.log"
         if not path.exists():
             rows.append([corner] + ["not run"] * len(columns))

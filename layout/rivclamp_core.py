@@ -833,16 +833,18 @@ def trim_lines(canvas, router, placed, link_x):
 # MIM capacitors
 # ============================================================================
 
-def mim(canvas, x, y, size):
-    """capm of size x size on a met3 plate drawn by the caller, top plate contacts in met4."""
-    canvas.box("capm", x, y, x + size, y + size)
-    count = max(1, int((size - 0.6) / 1.0))
-    pitch = (size - 0.6) / count
-    for i in range(count):
-        for j in range(count):
-            cx, cy = x + 0.3 + pitch * (i + 0.5), y + 0.3 + pitch * (j + 0.5)
+def mim(canvas, x, y, size, height=None):
+    """capm of size x height (square by default) on a met3 plate drawn by the caller, top plate contacts in met4."""
+    height = height or size
+    canvas.box("capm", x, y, x + size, y + height)
+    columns = max(1, int((size - 0.6) / 1.0))
+    rows = max(1, int((height - 0.6) / 1.0))
+    pitch_x, pitch_y = (size - 0.6) / columns, (height - 0.6) / rows
+    for i in range(columns):
+        for j in range(rows):
+            cx, cy = x + 0.3 + pitch_x * (i + 0.5), y + 0.3 + pitch_y * (j + 0.5)
             canvas.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
-    return canvas.box("met4", x + 0.05, y + 0.05, x + size - 0.05, y + size - 0.05)
+    return canvas.box("met4", x + 0.05, y + 0.05, x + size - 0.05, y + height - 0.05)
 
 
 def island(canvas, x, y):
@@ -863,11 +865,14 @@ def island(canvas, x, y):
 # turns its gate bars and its other strips towards its channel and its
 # sources towards its rail. Devices that share a strip share a diffusion.
 # XNI1 is two fingers of W = 2 um beside XNHC, in the tallest n row, because
-# a taller lower row would push the upper rows into the sampler.
+# a taller lower row would push the upper rows into the sampler. XNK is two
+# diffusions of two fingers, because one run of VSS gates ties every strip
+# under it to its bar, the inner kick strip too.
 LOGIC = [
     ("channel",),
-    ("row", "n", [(4.29, 0.42, [(4.0, "VSS")], ["VSS", "kick"]),
-                  (9.22, 0.42, [(1.0, "kick")], ["VSS", "kick_n"])]),
+    ("row", "n", [(4.29, 0.42, [(0.8, "VSS")] * 2, ["kick", "VSS", "kick"]),
+                  (7.09, 0.42, [(0.8, "VSS")] * 2, ["kick", "VSS", "kick"]),
+                  (9.89, 0.42, [(1.0, "kick")], ["VSS", "kick_n"])]),
     ("rail", "p"),
     ("row", "n", [(0.0, 1.0, [(1.0, "ready_n"), (1.0, "ready_a")], ["ready_a", "VSS", "ready_b"]),
                   (3.22, 1.0, [(1.0, "ready_b")], ["READY", "VSS"])]),
@@ -877,7 +882,7 @@ LOGIC = [
                    ["READY", "VREC", "ready_n", "starve"])]),
     ("rail", "n"),
     ("row", "p", [(1.29, 0.42, [(1.0, "headroom_n")], ["timer_feed", "timer"]),
-                  (3.22, 0.42, [(1.0, "kick"), (1.0, "ready_n")], ["kick_n", "VREC", "kick"])]),
+                  (3.22, 0.42, [(1.0, "kick")], ["kick_n", "VREC"])]),
     ("channel",),
     ("row", "n", [(0.0, 0.42, [(1.0, "headroom"), (1.0, "headroom_n")], ["headroom_n", "VSS", "timer"]),
                   (3.22, 1.0, [(1.0, "ready_n"), (1.0, "headroom"), (1.0, "kick_n")],
@@ -1401,6 +1406,13 @@ def build(path, cell="rivclamp_core"):
                    max(y_strap, band_levels[net]) + 0.25)
         via2(canvas, x, band_levels[net])
         router.extend(net, band_levels[net], x)
+    # ready_n on VREC: its plate hangs from XCT's plate, its top plate meets the ready_n trunk in met4
+    canvas.box("met3", 43.9, 50.8, 47.7, top - DIVIDER_HIGH - 0.2)
+    ready_top = mim(canvas, 44.05, 51.0, 3.5, 4.6)
+    y = 53.3
+    canvas.box("met4", ready_top.right - 1.0, y - 0.2, trunks["ready_n"] + 0.2, y + 0.2)
+    via3(canvas, trunks["ready_n"], y)
+    router.line("met3", "ready_n", trunks["ready_n"], y)
     # divider: XCB on VSS and XCT on VREC, VSAMP on both top plates
     canvas.box("met3", 27.6, 49.76, 28.58, top - DIVIDER_LOW - 0.28)
     canvas.box("met3", 0, top - DIVIDER_LOW - 0.28, DIVIDER_LOW + 0.28 + PLATE_TAB, top)

@@ -50,3 +50,16 @@ def test_missing_log_is_not_run():
 def test_incomplete_folder_exits_one(capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["table.py", str(CASES)])
     assert table.main() == 1
+
+
+def test_bench_of_its_own_corner():
+    text, complete = table.table(CASES, "slowstart")
+    assert rows(text) == {"Crossing": ["shunt below 1.7 V (uA)", "V_rec at READY (V)", "V_rec at the end (V)"],
+                          "tt_hot": ["0.0065 to 0.0101", "1.213 to 1.291", "1.9783 to 1.9784"]}
+    assert complete
+
+
+def test_other_benches_leave_out_that_corner():
+    text, _ = table.table(CASES, "powerup")
+    assert "tt_hot" not in rows(text)
+    assert "ss_hot" in rows(text)
