@@ -64,14 +64,20 @@ bench model's open-circuit voltage.
      - 5.0
      - 70
      - high
+   * - tt_hot (slowstart bench only)
+     - tt
+     - 3.0
+     - 70
+     - typical
 
 2 Figures
 =========
 
-All figures below come from one ``make crossings`` run of commit ce498d9
-(``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` for each
-bench and crossing). The tables were written by crossings/table.py from the
-logs of that run. Where a bench gives two values, they are the starts from
+All figures below come from one run of the commands of ``make crossings``
+on the sources of commit e13d41c (``signoff sim crossings/crossings.toml
+BENCH --corner CROSSING`` for each bench and crossing, six at a time, each
+with its own output folder). The tables were written by crossings/table.py
+from the logs of that run. Where a bench gives two values, they are the starts from
 V_rec = 0 and from 0.9 V. The surge bench at each crossing also ran the rows
 at a 5.0 V field, which are not repeated here.
 
@@ -91,45 +97,45 @@ powerup_shunt (at most 5 uA).
      - V_ref error at READY (%)
      - shunt below 1.7 V (uA)
    * - ss_cold_strong
-     - 109.0
-     - 273.3
-     - 0.93
-     - 0.20
+     - 108.5
+     - 285.8
+     - 0.26
+     - 0.38
    * - ff_hot_weak
-     - 134.0
-     - 132.0
-     - 0.03
-     - 0.80
+     - 138.8
+     - 136.8
+     - 0.06
+     - 0.67
    * - ss_hot
-     - 517.8
-     - 506.2
-     - 1.48
-     - 561.34
+     - 569.0
+     - 555.1
+     - 1.47
+     - 566.62
    * - ff_cold_strong
-     - 36.4
-     - 78.2
-     - 0.61
-     - 0.68
+     - 36.5
+     - 79.5
+     - 0.62
+     - 0.60
    * - tt_passives_high
-     - 66.7
-     - 227.4
-     - 0.13
-     - 0.25
+     - 66.4
+     - 238.7
+     - 0.20
+     - 0.24
    * - tt_passives_low
-     - 133.0
-     - 182.6
-     - 0.25
-     - 0.33
+     - 133.1
+     - 190.1
+     - 0.28
+     - 0.34
    * - ss_cold_passives_low
-     - 223.1
-     - 217.0
-     - 1.37
-     - 0.30
+     - 230.5
+     - 224.6
+     - 1.40
+     - 0.47
    * - ff_hot_passives_high
-     - 163.2
-     - 161.0
+     - 171.6
+     - 168.9
      - 0.04
-     - 0.81
+     - 0.73
 
 2.2 Sampler and core
 --------------------
@@ -150,8 +156,8 @@ V_rec at 2 mA. clamp_full allows 1.70 to 2.40 V.
      - 2.0486
      - 2.0487
    * - ss_hot
-     - 1.8664
-     - 1.9210
+     - 1.8575
+     - 1.9196
    * - ff_cold_strong
      - 2.0745
      - 2.0746
@@ -159,7 +165,7 @@ V_rec at 2 mA. clamp_full allows 1.70 to 2.40 V.
      - 1.9999
      - 2.0000
    * - tt_passives_low
-     - 1.9998
+     - 1.9997
      - 2.0000
    * - ss_cold_passives_low
      - 1.9359
@@ -185,16 +191,16 @@ three excess currents (10 uA, 100 uA and 2 mA). The limits are 45 deg and
      - 67.5
      - 55.3
    * - ff_hot_weak
-     - 76.8
+     - 76.7
      - 50.0
    * - ss_hot
-     - loop bench failed: 10ua: the operating point has vrec = 1.9029 V, the settled transient 1.8957 V
+     - loop bench failed: 10ua: the operating point has vrec = 1.9029 V, the settled transient 1.8936 V
      - 
    * - ff_cold_strong
      - 48.9
      - 40.0
    * - tt_passives_high
-     - 87.0
+     - 86.9
      - 53.5
    * - tt_passives_low
      - 84.6
@@ -223,45 +229,65 @@ allows 3.0 V, surge_recovery 1.90 to 2.10 V at 300 us, and ready_vref_surge
      - READY (us)
      - V_ref error at READY (%)
    * - ss_cold_strong
-     - 2.736
-     - 1.938 to 2.018
-     - 202.5 to 235.7
-     - 6.41
+     - 2.734
+     - 1.945 to 2.014
+     - 212.8 to 246.7
+     - 5.38
    * - ff_hot_weak
      - 2.481
      - 2.049
-     - 127.9 to 128.6
-     - 0.37
+     - 134.0 to 134.1
+     - 0.75
    * - ss_hot
      - 2.546
      - 2.546 to 2.546
-     - 426.9 to 445.2
-     - 4.99
+     - 470.7 to 489.1
+     - 5.02
    * - ff_cold_strong
-     - 2.707
+     - 2.696
      - 2.075
-     - 77.1 to 78.8
-     - 0.40
+     - 78.4 to 80.0
+     - 0.39
    * - tt_passives_high
      - 2.567
-     - 1.970 to 1.975
-     - 202.3 to 212.0
-     - 1.45
+     - 1.968 to 1.972
+     - 212.6 to 222.6
+     - 1.02
    * - tt_passives_low
      - 2.664
-     - 1.980 to 1.983
-     - 160.3 to 167.5
-     - 1.42
+     - 1.978 to 1.980
+     - 167.1 to 173.5
+     - 1.02
    * - ss_cold_passives_low
      - 2.590
-     - 1.931 to 2.006
-     - 178.3 to 193.8
-     - 6.84
+     - 1.932 to 2.004
+     - 185.0 to 201.5
+     - 5.94
    * - ff_hot_passives_high
-     - 2.474
+     - 2.466
      - 2.048 to 2.048
-     - 157.6 to 158.3
-     - 0.61
+     - 166.4 to 166.5
+     - 0.39
+
+2.5 Slow start
+--------------
+
+The slowstart bench alone runs at tt_hot, for the slow ramps at the hot end
+with typical transistors. It ramps the source from 0 to 2.2 V behind 10 kOhm in 10 ms
+and in 30 ms, and slowstart_shunt allows 5 uA below 1.7 V. Each cell gives
+the 10 ms and the 30 ms ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - shunt below 1.7 V (uA)
+     - V_rec at READY (V)
+     - V_rec at the end (V)
+   * - tt_hot
+     - 0.0023 to 0.0053
+     - 1.214 to 1.292
+     - 1.9783 to 1.9783
 
 3 Misses
 ========
@@ -271,27 +297,29 @@ are listed below with their causes, and each stands in signoff/pending.
 
 * At ss_hot the reference's loop current falls to 0.33 nA, 6.7 times below
   tt, and every bias of the macro follows it (Design failures, 1.8). READY
-  rises at 506 us on the power-up ramp, so vref_settle reads 518 us. When
+  rises at 555 us on the power-up ramp, so vref_settle reads 569 us. When
   the hold is released the slow amplifier lets the shunt pull V_rec far
   below the limit with hundreds of microamps in it, so powerup_shunt reads
-  561 uA. In the clamp bench of commit 96b41a4 that dip reached 1.57 V, and
-  the window finds V_rec still recovering from it (1.87 V here),
+  567 uA. In the clamp bench of commit 96b41a4 that dip reached 1.57 V, and
+  the window finds V_rec still recovering from it (1.858 V here),
   the loop bench stops because its operating point and its settled
-  transient differ by 7 mV at 10 uA, and the surge bench has no READY
+  transient differ by 9 mV at 10 uA, and the surge bench has no READY
   within 300 us. A reference whose current does not fall at ss, 70 C is
   needed; three attempts are recorded in Design failures, 1.8.
 * At ss_cold_strong and ss_cold_passives_low ready_vref_surge misses from
-  both starts, worst from 0.9 V (6.41 % and 6.84 %). The step of the field
+  the start from 0.9 V (5.38 % and 5.94 %, and 6.28 % under a 5.0 V field
+  at ss_cold_passives_low), and from V_rec = 0 under that field (2.74 %). The step of the field
   lifts VREF well above its settled value, and it decays through nanoamps
   (Design failures, 1.9).
-  Under a 5.0 V field at ss_cold_passives_low V_rec is 1.890 V at 300 us,
-  10 mV under surge_recovery. The 0.9 V start also misses at the signed-off
+  Under a 5.0 V field at ss_cold_passives_low V_rec is 1.891 V at 300 us,
+  9 mV under surge_recovery. The 0.9 V start also misses at the signed-off
   ss_cold corner.
-* At ss_cold_passives_low vref_settle reads 223 us. READY rises at 217 us
-  there, and the amplifier's kick on VREF when the hold is released takes
+* At ss_cold_passives_low vref_settle reads 230.5 us. READY rises at
+  225 us there, and the amplifier's kick on VREF when the hold is released takes
   V_ref out of the 1 % band once more. Five changes were run in the power-up
   bench at that crossing, on Magic's netlist of the core with devices edited
-  by hand (commit d4821b0, one run each). The base netlist gave 223.1 us.
+  by hand (commit d4821b0, before the READY repair of Design failures 1.10,
+  one run each). The base netlist gave 223.1 us.
   The VREF cascode of Design failures 1.8 gave 348.4 us, the doubled master
   247.7 us, the core's MIM capacitor from VREF to VSS at 27 by 27 um in
   place of 19 by 19 um 280.4 us, and at 13 by 13 um 217.4 us. The last with

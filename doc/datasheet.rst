@@ -73,7 +73,7 @@ The macro is specified and characterised under the conditions below.
      - Note
    * - V_rec below the limit
      - 0.9 V to V_Lim
-     - READY rises once the reference has settled
+     - READY rises only once the reference runs; see Section 3.2
    * - Excess rectifier current
      - 10 uA to 2 mA
      - regulated; see Section 3.1 below 10 uA
@@ -101,6 +101,30 @@ about 1.4 kHz for several milliseconds. No row of the specification covers
 this range, and the ringing was seen in single runs at tt only (design
 failure notes, Section 6.3).
 
+3.2 Start-up and field gaps
+---------------------------
+
+Until the internal READY flag rises, the shunt is held off and a coarse
+clamp that needs no reference limits V_rec (Section 4). READY rises once a
+timer has run with the reference's current flowing, and V_ref is then
+within 2 % of its settled value, except when a field arrives with V_rec
+held at 0.9 V at ss, -20 C (5.1 %, and 5.4 % under a 5.0 V field, in the
+README's results). The start-up injection is ended only by the
+reference's own current, so nothing left on the macro's nodes can switch
+it off.
+
+A field gap of 1 ms leaves up to 0.5 V on internal nodes. When the field
+returns on the 20 us ramp, the macro restarts at every corner, with the
+shunt under 0.23 uA below 1.7 V, and V_ref settles to 1 % in 154 us (tt),
+309 us (ss, -20 C) and 89 us (ff, 70 C), which misses the 200 us of the
+first power-up at ss, -20 C. Below about 1 V of V_rec the READY logic has
+too little gain to hold a state, and READY can follow the charge on its
+nodes for the first 10 us of the ramp. When the field returns over 10 ms
+instead, at ss, -20 C READY stays above half of V_rec until V_rec reaches
+1.31 V, before the reference runs (a single run, design failure notes,
+Section 1.10); the shunt stays under 2 nA and V_ref settles about 2 ms
+later.
+
 4 Absolute ratings
 ==================
 
@@ -116,7 +140,7 @@ against its kit rating.
      - What sets it
    * - Peak V_rec in a surge
      - 3.0 V
-     - the project's surge rows; V_rec peaks at 2.74 V worst when a 5.0 V
+     - the project's surge rows; V_rec peaks at 2.73 V worst when a 5.0 V
        field arrives before the reference is up
    * - Open-circuit voltage of the rectifier
      - 5.0 V
@@ -151,12 +175,13 @@ tests.
 =========
 
 The table below gives the specification's rows from one full
-`signoff run` of each configuration at commit d4821b0. Each worst figure is
+`signoff run` of each configuration on the sources of commit e13d41c. Each worst figure is
 taken over tt, ss_cold (ss, 2.6 V field, -20 C) and ff_hot (ff, 5.0 V field,
 70 C), or over the 30 mismatch samples at tt. Every figure comes from code 8
 at every corner, except vlim_trimmed and vlim_trimmed_mismatch, which use the
 code that the trim routine picks at 27 C (8 at tt, 11 at ss_cold and 5 at
-ff_hot, and each mismatch sample its own). "Transistors" means the drawn core as extracted by Magic, with its
+ff_hot, and each mismatch sample its own). "Transistors" means the drawn core
+as extracted by Magic, with its
 reference diode's junction set back to the drawn strips, together with the
 schematic amplifier and shunt. "Extracted core" means the core alone.
 "Model and transistors" compares the fitted model with those transistors.
@@ -176,12 +201,12 @@ schematic amplifier and shunt. "Extracted core" means the core alone.
      - met
    * - vlim_trimmed_mismatch, 30 samples
      - 1.97 to 2.03 V
-     - 1.983 to 2.009 V
+     - 1.986 to 2.011 V
      - transistors
      - met
    * - V_Lim spread before trim, sigma
      - reported
-     - 37.2 mV
+     - 37.7 mV
      - transistors
      - reported
    * - clamp_tt, V_Lim at code 8
@@ -221,37 +246,37 @@ schematic amplifier and shunt. "Extracted core" means the core alone.
      - met
    * - powerup_shunt below 1.7 V
      - 5 uA
-     - 0.80 uA
+     - 0.67 uA
      - transistors
      - met
    * - vref_settle to 1 %
      - 200 us
-     - 134.0 us
+     - 138.8 us
      - transistors
      - met
    * - vref_drift, -20 to 70 C
      - 150 ppm/C
-     - 86.9 ppm/C
+     - 87.9 ppm/C
      - transistors
      - met
    * - core_vref_drift, Magic's netlist
      - 150 ppm/C
-     - 180.9 ppm/C
+     - 179.4 ppm/C
      - extracted core
      - open, tool
    * - core_vref_drift_drawn, drawn junction
      - 150 ppm/C
-     - 78.2 ppm/C
+     - 78.0 ppm/C
      - extracted core
      - met
    * - model_vlim, tt
      - 20 mV
-     - 0.00 mV
+     - 0.01 mV
      - model and transistors
      - met
    * - overshoot, 200 uA step (stretch)
      - 400 mV
-     - 714 mV
+     - 713 mV
      - transistors
      - missed
    * - line_regulation (stretch)
@@ -260,8 +285,11 @@ schematic amplifier and shunt. "Extracted core" means the core alone.
      - transistors
      - missed
 
-Both runs end in SIGNOFF OPEN, which is not a sign-off. The project's own
-rows, among them the READY and release rows that stay open, are in the
+The run of the core ends in SIGNOFF OPEN. The macro's run ends in SIGNOFF
+FAIL only because its pending list still held a row for
+ready_vref_slowramp, which it found met, and that row has since been
+removed. Neither is a sign-off. The project's own rows, among them the
+READY, restart and release rows that stay open, are in the
 README's results, and every open item is in signoff/pending with its best
 figure and reason. core_vref_drift is open because Magic counts one strip
 of the reference diode twice, and the row on the drawn junction stands in
@@ -297,7 +325,7 @@ gives the fit of the model bench in the datasheet run (Section 8). A knee of
    * - vlim
      - V_Lim at code 8 (V)
      - 1.99988
-     - 1.93597
+     - 1.93598
      - 2.04862
    * - step
      - V_Lim per code (mV)
@@ -306,13 +334,13 @@ gives the fit of the model bench in the datasheet run (Section 8). A knee of
      - 28.94
    * - slope
      - shunt conductance above the knee (S)
-     - 56.6
-     - 26.8
+     - 45.2
+     - 33.0
      - 61.4
    * - knee
      - width of the turn-on (uV)
-     - 20
-     - 10
+     - 19
+     - 11
      - 26
    * - iq
      - supply current at 1.5 V (nA)
@@ -322,16 +350,16 @@ gives the fit of the model bench in the datasheet run (Section 8). A knee of
    * - iq_exponent
      - power of V_rec in the supply current
      - 3.16
-     - 3.53
+     - 3.54
      - 2.59
    * - vlim_error
      - model against transistors at 100 uA (mV)
-     - under 0.01
-     - 0.07
+     - 0.01
+     - 0.04
      - under 0.01
 
 The model leaves out the amplifier's own current in regulation (2.5 uA at
-tt), and its slope and knee stop at the fit's bounds wherever the
+tt), and its slope and knee come near the fit's bounds wherever the
 transistors hold V_rec within a fraction of a millivolt. The long records
 (doc/records.rst) compare it with the transistors at codes 0, 8 and 15 and
 sweep it against the field.
@@ -339,9 +367,9 @@ sweep it against the field.
 8 Curves
 ========
 
-The plots below come from one `make datasheet` run of commit 47f763e,
-on the extracted core with the schematic amplifier and shunt, unless a plot
-says model.
+The plots below come from one `make datasheet` run on the sources of commit
+e13d41c, on the extracted core with the schematic amplifier and shunt,
+unless a plot says model.
 
 Shunt current at code 8, transistors and model, at the three corners:
 

@@ -168,8 +168,9 @@ own.
 4 Review of the whole macro
 ===========================
 
-The review of the landed macro at typical found six more cases. Each is
-answered by a change in the design and kept as a row, a run or a test.
+The review of the landed macro at typical found the first six cases below,
+and the restart and slowstart benches found the seventh. Each is answered by
+a change in the design and kept as a row, a run or a test.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +205,8 @@ answered by a change in the design and kept as a row, a run or a test.
        V_rec by about 1 V reset it.
      - moderate
      - READY is asserted by a timer that restarts on every start-up kick
-       and on loss of headroom, and a hold keeps the start-up off while
-       READY is high.
+       and on loss of headroom, and XPK keeps kick with V_rec through a
+       fast rise.
      - ready_vref_powerup, ready_vref_slowramp, ready_vref_surge and
        ready_hold
    * - 18
@@ -229,3 +230,9 @@ answered by a change in the design and kept as a row, a run or a test.
      - minor
      - One module, rivclamp.ngspice, serves every command bench.
      - tests/test_ngspice.py
+   * - 21
+     - After a short field gap, or on a slow ramp at 70 C, READY latched on
+       with the reference dead.
+     - serious
+     - Kick hold removed; ready_n coupled to VREC.
+     - restart and slowstart benches

@@ -128,7 +128,8 @@ off and nothing can restart the timer except the headroom check. The
 readyhold bench now gives 0 us at tt, ss_cold and ff_hot. The first cut of
 this latch also held READY high in the operating point of the surge bench at
 0.9 V, where nothing discharged the timer. The timer is now discharged
-whenever the headroom check fails.
+whenever the headroom check fails. The PMOS was later removed, because it
+latched READY on after a field gap (note 1.10).
 
 1.7 Cascoded mirror units
 -------------------------
@@ -290,6 +291,93 @@ The cascode removes the line sensitivity but leaves the release's coupling
 into VREF, which then has nothing to offset it. The rows stay open until the
 whole specification is built; the fix is a VREF branch at several times
 today's current, with cascoded copies, and a recentred divider.
+
+1.10 READY held on by its own kick latch
+----------------------------------------
+
+Two benches added for this note, run on the extracted core of commit
+cc1b201 (signoff sim, one corner each), showed the macro failing to restart.
+In the restart bench (the 20 us power-up ramp again after 3 ms of regulation
+and a 1 ms field gap) V_ref had not settled 3 ms after the second ramp at
+any corner, V_rec stood at 2.18 V (tt) and 2.19 V (ss, -20 C), and at ff,
+70 C the shunt drew 2.51 mA and held V_rec at 0.89 V. In the slowstart bench
+(0 to 2.2 V behind 10 kOhm) the shunt drew 917 uA below 1.7 V on the 10 ms
+ramp at ff, 70 C, and 131 uA on the 30 ms ramp at tt, 70 C.
+
+The cause was a latch with no power-on state. While READY was high, a PMOS
+(XPKR) tied kick to VREC, which turned the injectors off, stopped the timer
+restart through XNTK and turned XPH off. A 1 ms gap leaves 0.43 to 0.50 V on
+the timer, 0.20 to 0.44 V on kick and 0.29 to 0.47 V on VREF, because the
+p+ drains in the VREC n-well clamp these nodes a junction drop above V_rec
+as it falls and only leakage discharges them further. XNI1 reads 0.5 V as
+high while V_rec is below about 1 V, so ready_n stayed low as V_rec
+returned, XPKR lifted kick, and READY followed V_rec with the reference
+dead. On a slow ramp at 70 C leakage took ready_n low at V_rec = 0.35 V with
+the same result. The amplifier's hold then rested on its headroom sense,
+whose gate is VREF, so it reported headroom and let GATE rise.
+
+Fix: XPKR is removed, so only XPK, a copy of the master, lifts kick, and
+nothing but the reference's own current ends the start-up. At 7.5 units XPK
+alone keeps kick with V_rec through the readyhold bench's 1 V rise in 1 us
+(ready_hold 0 us at the three corners). ready_n is coupled to VREC by a
+3.5 um by 4.6 um MIM capacitor (XCR), so READY starts low on a ramp, and
+XNK is four fingers of W = 0.42 um, L = 0.8 um, so that its leakage holds
+kick below XPK's while every bias is off. The full signoff run of the
+change met restart_shunt (0.23 uA worst), restart_regulation (1.935 to
+2.049 V) and slowstart_shunt (0.059 uA worst) at every corner, and the
+slowstart bench at tt, 70 C in the crossing runs drew at most 5.3 nA.
+
+Trials on the way, each run on Magic's netlist with the devices appended by
+hand: the capacitor alone, with XPKR kept, mended the restart bench, but a
+second ramp of 10 ms behind 10 kOhm after the same gap still let XPKR lift
+kick at tt and at ss, -20 C, and V_ref stood at 0.40 and 0.52 V 15 ms later.
+XPKR fed through a PMOS gated by VBP mended that case at the three corners,
+but its gate needed a met2 lane that the READY rows have no height for.
+On the final netlist the same case restarts at the three corners (V_rec
+2.000, 1.936 and 2.049 V at the end, shunt at most 45 nA below 1.7 V), but at
+ss, -20 C READY stays above half of V_rec up to V_rec = 1.31 V, with V_ref at
+0.51 V, because the gap's charge holds the READY inverters until then. That
+case has no row and stands in signoff/pending.
+
+Below about 1 V of V_rec the READY inverters have too little gain to hold a
+state, and READY follows the charge on its nodes. In single restart runs of
+the final netlist READY stays above half of V_rec for the first 10 us of the
+second ramp, up to V_rec = 0.99 V (tt) and 1.01 V (ss, -20 C), and for the
+first 6 to 9 us of the first ramp, up to 0.56 and 0.89 V. The amplifier's
+run node then reaches 0.38 and 0.59 V, and the shunt draws at most 0.23 uA
+below 1.7 V.
+
+V_ref after the gap settles in 154.1 us (tt) and 89.3 us (ff, 70 C) but in
+309.0 us at ss, -20 C (restart_vref_settle, limit 200 us), where V_ref
+overshoots to 0.81 V and decays through nanoamps, as in note 1.9. Runs with
+ideal switches that short chosen nodes to VSS in the last 0.1 ms of the gap
+(a diagnosis only, on an intermediate cut that still had XPKR) gave 108.9 us with every reference node cleared,
+100.7 us with kick and VREF, 268.1 us with kick alone, 389.2 us with VREF
+and gate, and 302.7 us with bias, tail, diode, half and mirror. The residue
+on kick weakens the injection, so the loop starts about 20 us later, and
+the residue on VREF adds to the jump that the start gives V_ref.
+
+Four attempts were recorded, each a restart run at ss, -20 C, with its first
+ramp, on Magic's netlist with the devices appended by hand. Attempts 2 to 4
+were made on an intermediate cut that still had XPKR, with a 4 um by 4 um
+ready_n capacitor.
+
+1. The repair as built: 309.0 us (full signoff run). Without XCR it reads
+   298.3 us, but READY then rises at V_rec = 0.71 V at ff, 70 C, so XCR
+   stays.
+2. An lvt NMOS diode from VREF through a switch gated by kick_n, W = 1 and
+   4 um: 312.3 and 314.3 us, with the first start unchanged (109.1 and
+   110.1 us).
+3. A 5 V NMOS switch from VREF to VSS gated by kick_n: the first start
+   rose to 373.8 us and the restart to 460.3 us.
+4. A 3 um by 3 um MIM capacitor from VREC to a node that discharges kick
+   while READY is low: 259.1 us, but the first start rose to 271.4 us,
+   because kick then stays at VSS through the 20 us ramp.
+
+The row stays open in signoff/pending. Clearing kick before the ramp
+without holding it low during the ramp needs a node that remembers the gap,
+and none was found; the faster VREF branch of note 1.9 would also shorten
+this case.
 
 2 Sampler
 =========

@@ -44,9 +44,11 @@ Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
 resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
 capacitors), where the voltage is the open-circuit voltage of the rectifier
 bench model. The table below gives the figures of one full
-`signoff run signoff/rivclamp.toml` of commit d4821b0, in which every bench
-simulated the extracted core (Section 4) with the schematic amplifier and
-shunt. Every figure comes from code 8 at every corner, except vlim_trimmed
+`signoff run signoff/rivclamp.toml` on the sources of commit e13d41c, in
+which every bench simulated the extracted core (Section 4) with the schematic
+amplifier and shunt. That run still had a pending row for
+ready_vref_slowramp, found it met, and the row was removed. Every figure
+comes from code 8 at every corner, except vlim_trimmed
 and vlim_trimmed_mismatch, which use the code that the trim routine picks at
 27 C (8 at tt, 11 at ss_cold and 5 at ff_hot, and each mismatch sample its
 own). Where a bench gives two values, they are the two starts or steps that
@@ -55,43 +57,49 @@ its row names.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | vlim_trimmed (-20, 27, 70 C) | 1.93 to 2.07 V | 2.001, 2.000, 1.978 V | 1.999, 2.008, 1.990 V | 2.010, 1.992, 1.961 V | met |
-| vlim_trimmed_mismatch (30 samples) | 1.97 to 2.03 V | 1.983 to 2.009 V | | | met |
-| vlim_spread_untrimmed (sigma) | none | 37.2 mV | | | reported |
+| vlim_trimmed_mismatch (30 samples) | 1.97 to 2.03 V | 1.986 to 2.011 V | | | met |
+| vlim_spread_untrimmed (sigma) | none | 37.7 mV | | | reported |
 | clamp_tt | 1.90 to 2.10 V | 2.000 V | | | met |
 | clamp_full | 1.70 to 2.40 V | 2.000 V | 1.935 V | 2.049 V | met |
 | iq at V_rec = 1.5 V | 200 nA at tt | 82.4 nA | | | met |
 | load_regulation, 10 uA to 2 mA | 100 mV | 0.13 mV | -1.40 mV | 0.15 mV | met |
-| limit_cycle at 100 uA | 20 mV | 0.16 mV | 0.10 mV | 0.00 mV | met |
-| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 85.9, 92.5, 88.3 | 93.0, 90.7, 79.1 | 69.2, 88.7, 88.5 | met |
+| limit_cycle at 100 uA | 20 mV | 0.16 mV | 0.09 mV | 0.00 mV | met |
+| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 85.9, 92.5, 88.3 | 93.0, 90.8, 79.1 | 69.2, 88.6, 88.5 | met |
 | gain_margin (10 uA, 100 uA, 2 mA) | 10 dB min | 90.2, 72.0, 53.2 | 91.6, 73.4, 55.3 | 79.0, 69.3, 50.0 | met |
-| powerup_shunt below 1.7 V | 5 uA | 0.26 uA | 0.20 uA | 0.80 uA | met |
-| vref_settle to 1 % | 200 us | 120.6 us | 109.0 us | 134.0 us | met |
-| vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 86.9 | 36.4 | met |
-| line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.72 | 0.043 | 2.04 | missed |
-| overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 714, 166 mV | 661, 145 mV | 659, 187 mV | missed |
-| model_vlim (model against transistors) | 20 mV | 0.00 mV | | | met |
-| slowramp_shunt (own) | 5 uA | 0.020 uA | 0.015 uA | 0.029 uA | met |
-| slowramp_vref (own) | 1 % | 0.019 % | 0.071 % | 0.009 % | met |
-| ready_vref_powerup (own) | 2 % | 0.24 % | 0.93 % | 0.03 % | met |
-| ready_vref_slowramp (own) | 2 % | 0.47 % | 2.35 % | 0.07 % | pending |
-| ready_vref_surge (own; from 0 and from 0.9 V) | 2 % | 1.34, 1.58 % | 1.87, 5.40 % | 1.00, 0.19 % | pending |
+| powerup_shunt below 1.7 V | 5 uA | 0.22 uA | 0.38 uA | 0.67 uA | met |
+| vref_settle to 1 % | 200 us | 121.0 us | 108.5 us | 138.8 us | met |
+| vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 87.9 | 36.4 | met |
+| line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.72 | 0.042 | 2.04 | missed |
+| overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 713, 166 mV | 661, 145 mV | 659, 187 mV | missed |
+| model_vlim (model against transistors) | 20 mV | 0.01 mV | | | met |
+| slowramp_shunt (own) | 5 uA | 0.020 uA | 0.009 uA | 0.029 uA | met |
+| slowramp_vref (own) | 1 % | 0.019 % | 0.001 % | 0.009 % | met |
+| ready_vref_powerup (own) | 2 % | 0.27 % | 0.26 % | 0.06 % | met |
+| ready_vref_slowramp (own) | 2 % | 0.48 % | 1.81 % | 0.07 % | met |
+| ready_vref_surge (own; from 0 and from 0.9 V) | 2 % | 0.71, 1.66 % | 1.38, 5.10 % | 0.18, 0.15 % | pending |
 | ready_hold (own) | 0 us | 0 us | 0 us | 0 us | met |
-| limit_cycle_mismatch (own, 30 samples) | 20 mV | 0.00 to 0.27 mV | | | met |
-| release_undershoot (own) | 100 mV | 318 mV | 463 mV | 329 mV | pending |
-| surge_peak (own; from 0 and from 0.9 V) | 3.0 V | 2.611, 2.611 V | 2.585, 2.588 V | 2.558, 2.560 V | met |
-| surge_recovery (own) | 1.90 to 2.10 V | 1.973, 1.977 V | 1.963, 2.038 V | 2.049, 2.049 V | met |
-| surge_peak_strong (own, 5.0 V field) | 3.0 V | 2.678, 2.643 V | 2.736, 2.735 V | 2.558, 2.560 V | met |
-| surge_recovery_strong (own, 5.0 V field) | 1.90 to 2.10 V | 1.972, 1.976 V | 1.938, 2.018 V | 2.049, 2.049 V | met |
-| ready_vref_surge_strong (own, 5.0 V field) | 2 % | 1.34, 1.16 % | 2.17, 6.41 % | 1.00, 0.19 % | pending |
+| limit_cycle_mismatch (own, 30 samples) | 20 mV | 0.00 to 0.19 mV | | | met |
+| release_undershoot (own) | 100 mV | 318 mV | 463 mV | 330 mV | pending |
+| surge_peak (own; from 0 and from 0.9 V) | 3.0 V | 2.621, 2.610 V | 2.585, 2.588 V | 2.559, 2.560 V | met |
+| surge_recovery (own) | 1.90 to 2.10 V | 1.970, 1.974 V | 1.972, 2.035 V | 2.049 V | met |
+| surge_peak_strong (own, 5.0 V field) | 3.0 V | 2.643, 2.644 V | 2.732, 2.734 V | 2.559, 2.560 V | met |
+| surge_recovery_strong (own, 5.0 V field) | 1.90 to 2.10 V | 1.968, 1.972 V | 1.945, 2.014 V | 2.049 V | met |
+| ready_vref_surge_strong (own, 5.0 V field) | 2 % | 0.66, 1.01 % | 1.49, 5.38 % | 0.18, 0.15 % | pending |
+| restart_shunt below 1.7 V (own, after a 1 ms gap) | 5 uA | 0.08 uA | 0.22 uA | 0.23 uA | met |
+| restart_vref_settle to 1 % (own, after a 1 ms gap) | 200 us | 154.1 us | 309.0 us | 89.3 us | pending |
+| restart_regulation (own; lowest and highest) | 1.93 to 2.07 V | 2.000, 2.000 V | 1.935, 1.936 V | 2.049 V | met |
+| slowstart_shunt below 1.7 V (own; 10 and 30 ms ramps) | 5 uA | 0.0204, 0.0590 uA | 0.0006, 0.0002 uA | 0.0116, 0.0045 uA | met |
 
 Rows marked own belong to the project and are not locked. The core's own
 configuration, `signoff/rivclamp_core.toml`, adds the rows of the drawn
-core. From one `signoff run signoff/rivclamp_core.toml` of commit d4821b0,
-core_vref_drift on Magic's netlist reads 113.2, 180.9 and 80.6 ppm/C (tt,
+core. From one `signoff run signoff/rivclamp_core.toml` of the same tree,
+core_vref_drift on Magic's netlist reads 113.2, 179.4 and 80.6 ppm/C (tt,
 ss_cold, ff_hot) and stays open with a reason that names the tool
-(Section 4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.2
+(Section 4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.0
 and 37.1 ppm/C, and the core measures 4,640 um2 against its goal of
-5,000 um2. The shortest benches were also run at the crossings of the
+5,000 um2. The restart rows repeat the power-up ramp after 3 ms of
+regulation and a 1 ms field gap. After such a gap the macro restarts at
+every corner, but at ss_cold V_ref takes 309 us to settle, against 200 us. The shortest benches were also run at the crossings of the
 specified ranges, and those figures are kept in `doc/crossings.rst`.
 Everything not met, and every part of the specification not built yet, is
 listed in `signoff/pending`, which CI prints.
@@ -115,8 +123,8 @@ is drawn by one klayout.db script, `layout/rivclamp_core.py`, and built by
 80.89 um (4,640 um2). The halving pair, the sampler units and the
 self-cascode stacks sit in isolated p-wells inside one deep n-well at VREC,
 and the reference diode's n-well at VSS lies outside it. The MIM capacitors
-of the V_ref filter, the divider and the READY timer are placed over the
-devices.
+of the V_ref filter, the divider, the READY timer and the coupling of
+ready_n to VREC are placed over the devices.
 
 ![rivclamp_core](doc/core_layout.png)
 
@@ -153,19 +161,19 @@ codes 8 and 12. A stiff source gives the supply current at 1.5 and 1.9 V.
 weighing every point in volts, and the compiled model then runs through the
 same rectifier bench. vlim_error is the difference of V_Lim at 100 uA
 between model and transistors, and row model_vlim holds it to 20 mV at tt.
-The table gives the fit at tt in the full signoff run of commit d4821b0.
+The table gives the fit at tt in the full signoff run of Section 2.
 
 | Parameter | Meaning | tt |
 |---|---|---|
 | vlim | V_Lim at code 8 | 1.99988 V |
 | step | V_Lim per code | 25.66 mV |
-| slope | shunt conductance above the knee | 56.6 S |
-| knee | width of the turn-on | 20 uV |
+| slope | shunt conductance above the knee | 45.2 S |
+| knee | width of the turn-on | 19 uV |
 | iq | supply current at 1.5 V | 82.3 nA |
 | iq_exponent | power of V_rec in the supply current | 3.16 |
-| vlim_error | model against transistors at 100 uA | below 0.01 mV |
+| vlim_error | model against transistors at 100 uA | 0.01 mV |
 
-The bench prints V_rec to 10 uV, so a vlim_error under that reads zero. The
+The bench prints V_rec to 10 uV, so vlim_error is resolved to 0.01 mV. The
 amplifier's integral action holds V_rec within a fraction of a millivolt
 from 1 uA to 2 mA of shunt current, so the fitted curve is nearly vertical,
 and the knee can stop at the fit's bound of 10 uV (design failure notes,
