@@ -1406,9 +1406,12 @@ def build(path, cell="rivclamp_core"):
                    max(y_strap, band_levels[net]) + 0.25)
         via2(canvas, x, band_levels[net])
         router.extend(net, band_levels[net], x)
-    # ready_n on VREC: its plate hangs from XCT's plate, its top plate meets the ready_n trunk in met4
-    canvas.box("met3", 43.9, 50.8, 47.7, top - DIVIDER_HIGH - 0.2)
-    ready_top = mim(canvas, 44.05, 51.0, 3.5, 4.6)
+    # ready_n on VREC: its plate hangs from XCT's plate between the flat_mirror
+    # and kick trunks, 1.2 um clear of both as a bottom plate must be, and its
+    # top plate meets the ready_n trunk in met4
+    left, right = trunks["flat_mirror"] + 0.15 + 1.27, trunks["kick"] - 0.15 - 1.26
+    canvas.box("met3", left, 50.8, right, top - DIVIDER_HIGH - 0.2)
+    ready_top = mim(canvas, left + 0.15, 51.0, 3.5, 4.6)
     y = 53.3
     canvas.box("met4", ready_top.right - 1.0, y - 0.2, trunks["ready_n"] + 0.2, y + 0.2)
     via3(canvas, trunks["ready_n"], y)
