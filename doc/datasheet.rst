@@ -114,16 +114,19 @@ reference's own current, so nothing left on the macro's nodes can switch
 it off.
 
 A field gap of 1 ms leaves up to 0.5 V on internal nodes. When the field
-returns on the 20 us ramp, the macro restarts at every corner, with the
-shunt under 0.23 uA below 1.7 V, and V_ref settles to 1 % in 154 us (tt),
-309 us (ss, -20 C) and 89 us (ff, 70 C), which misses the 200 us of the
-first power-up at ss, -20 C. Below about 1 V of V_rec the READY logic has
-too little gain to hold a state, and READY can follow the charge on its
-nodes for the first 10 us of the ramp. When the field returns over 10 ms
-instead, at ss, -20 C READY stays above half of V_rec until V_rec reaches
-1.31 V, before the reference runs (a single run, design failure notes,
-Section 1.10); the shunt stays under 2 nA and V_ref settles about 2 ms
-later.
+returns on the specification's 0 to 2.2 V ramp in 20 us behind 1 kOhm, at
+code 8, the macro restarts at every corner, with the shunt under 0.23 uA
+below 1.7 V, and V_ref settles to 1 % in 154 us (tt), 309 us (ss, -20 C)
+and 89 us (ff, 70 C), which misses the 200 us of the first power-up at ss,
+-20 C. When a stronger field returns instead, V_rec rides the coarse clamp
+until READY, V_ref can take more than 200 us to settle, and the release of
+the shunt can briefly pull V_rec below 1.7 V (single runs, outside the
+project's benches). Below about 1 V of V_rec the READY logic has too little
+gain to hold a state, and READY can follow the charge on its nodes for the
+first 10 us of the ramp. When the field returns over 10 ms instead, at ss,
+-20 C READY stays above half of V_rec until V_rec reaches 1.31 V, before
+the reference runs (a single run, design failure notes, Section 1.10); the
+shunt stays under 2 nA and V_ref settles about 2 ms later.
 
 4 Absolute ratings
 ==================
@@ -177,7 +180,10 @@ tests.
 The table below gives the specification's rows from one full
 `signoff run` of each configuration on the sources of commit e13d41c. Each worst figure is
 taken over tt, ss_cold (ss, 2.6 V field, -20 C) and ff_hot (ff, 5.0 V field,
-70 C), or over the 30 mismatch samples at tt. Every figure comes from code 8
+70 C), or over the 30 mismatch samples at tt; the power-up rows
+(powerup_shunt and vref_settle here, and the restart rows in the README's
+results) use the specification's source, 0 to 2.2 V in 20 us behind 1 kOhm,
+instead of the corner's field. Every figure comes from code 8
 at every corner, except vlim_trimmed and vlim_trimmed_mismatch, which use the
 code that the trim routine picks at 27 C (8 at tt, 11 at ss_cold and 5 at
 ff_hot, and each mismatch sample its own). "Transistors" means the drawn core

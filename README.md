@@ -43,7 +43,10 @@ logic bench, Icarus reset test or OpenROAD flow applies to it.
 Corners are tt (3.0 V source, 27 C), ss_cold (ss, 2.6 V, -20 C, high
 resistors and capacitors) and ff_hot (ff, 5.0 V, 70 C, low resistors and
 capacitors), where the voltage is the open-circuit voltage of the rectifier
-bench model. The table below gives the figures of one full
+bench model, except in the power-up and restart rows (powerup_shunt,
+vref_settle, ready_vref_powerup and the three restart rows), which use the
+specification's source, 0 to 2.2 V in 20 us behind 1 kOhm, instead of the
+corner's field. The table below gives the figures of one full
 `signoff run signoff/rivclamp.toml` on the sources of commit e13d41c, in
 which every bench simulated the extracted core (Section 4) with the schematic
 amplifier and shunt. That run still had a pending row for
