@@ -177,20 +177,20 @@ tests.
 6 Results
 =========
 
-The table below gives the specification's rows from one full
-`signoff run` of each configuration on the sources of commit e13d41c. Each worst figure is
+The table below gives the specification's rows from one full `signoff run`
+of each configuration on the sources of commit e13d41c. Each worst figure is
 taken over tt, ss_cold (ss, 2.6 V field, -20 C) and ff_hot (ff, 5.0 V field,
-70 C), or over the 30 mismatch samples at tt; the power-up rows
-(powerup_shunt and vref_settle here, and the restart rows in the README's
-results) use the specification's source, 0 to 2.2 V in 20 us behind 1 kOhm,
-instead of the corner's field. Every figure comes from code 8
-at every corner, except vlim_trimmed and vlim_trimmed_mismatch, which use the
-code that the trim routine picks at 27 C (8 at tt, 11 at ss_cold and 5 at
-ff_hot, and each mismatch sample its own). "Transistors" means the drawn core
-as extracted by Magic, with its
-reference diode's junction set back to the drawn strips, together with the
-schematic amplifier and shunt. "Extracted core" means the core alone.
-"Model and transistors" compares the fitted model with those transistors.
+70 C), or over the 30 mismatch samples at tt; the power-up rows here
+(powerup_shunt and vref_settle), and the restart rows in the README's
+results, use the specification's source, 0 to 2.2 V in 20 us behind 1 kOhm,
+instead of the corner's field. Every figure comes from code 8 at every
+corner, except vlim_trimmed and vlim_trimmed_mismatch, which use the code
+that the trim routine picks at 27 C (8 at tt, 11 at ss_cold and 5 at ff_hot,
+and each mismatch sample its own). "Transistors" means the drawn core as
+extracted by Magic, with its reference diode's junction set back to the
+drawn strips, together with the schematic amplifier and shunt. "Extracted
+core" means the core alone. "Model and transistors" compares the fitted
+model with those transistors.
 
 .. list-table::
    :header-rows: 1

@@ -97,15 +97,16 @@ Rows marked own belong to the project and are not locked. The core's own
 configuration, `signoff/rivclamp_core.toml`, adds the rows of the drawn
 core. From one `signoff run signoff/rivclamp_core.toml` of the same tree,
 core_vref_drift on Magic's netlist reads 113.2, 179.4 and 80.6 ppm/C (tt,
-ss_cold, ff_hot) and stays open with a reason that names the tool
-(Section 4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.0
-and 37.1 ppm/C, and the core measures 4,640 um2 against its goal of
-5,000 um2. The restart rows repeat the power-up ramp after 3 ms of
-regulation and a 1 ms field gap. After such a gap the macro restarts at
-every corner, but at ss_cold V_ref takes 309 us to settle, against 200 us. The shortest benches were also run at the crossings of the
-specified ranges, and those figures are kept in `doc/crossings.rst`.
-Everything not met, and every part of the specification not built yet, is
-listed in `signoff/pending`, which CI prints.
+ss_cold, ff_hot) and stays open with a reason that names the tool (Section
+4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.0 and 37.1
+ppm/C, and the core measures 4,640 um2 against its goal of 5,000 um2. The
+restart rows repeat the power-up ramp after 3 ms of regulation and a 1 ms
+field gap. After such a gap the macro restarts at every corner, but at
+ss_cold V_ref takes 309 us to settle, against 200 us. The shortest benches
+were also run at the crossings of the specified ranges, and those figures
+are kept in `doc/crossings.rst`. Everything not met, and every part of the
+specification not built yet, is listed in `signoff/pending`, which CI
+prints.
 
 ## 3 Pins
 
