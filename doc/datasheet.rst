@@ -403,6 +403,6 @@ Supply current below the limit, trimmed, at the three corners:
 
 .. image:: supply_current.png
 
-The drawn core, 57.36 um by 80.89 um:
+The drawn core, 57.36 um by 81.13 um:
 
 .. image:: core_layout.png

@@ -775,8 +775,8 @@ two trim units are 46 um and 33 um long, so no three rows hold the stack.
 
 The core was redrawn on a new floorplan for the READY rework and the
 top-plate divider (commit 88e7392). The logic of the READY section stands on
-pairs of facing rows beside the mirror array, and the core measures
-4,640 um2 in the LVS run of the core's configuration.
+pairs of facing rows beside the mirror array, and the core measured
+4,640 um2 in the LVS run of the core's configuration at that commit.
 
 5.6 Trim risers of one net too close
 ------------------------------------
@@ -785,6 +785,19 @@ The met3 riser from the TRIM3 switch of unit C passed 0.42 um from the TRIM3
 riser of unit A in the row above and failed the met3 spacing of both decks.
 A riser that comes within 0.8 um of a higher riser on the same net now jogs
 onto it.
+
+5.7 Thin taps too close to the thick-oxide marker
+-------------------------------------------------
+
+The p-taps of the halving pair and of the sampler units are thin devices in
+p-wells cut out of the deep n-well's n-well, and the hvi marker covers that
+n-well up to the edge of each p-well. The taps stood 0.13 um from that edge,
+the spacing of a p-tap to an n-well, and so 0.13 um from hvi, against the
+0.175 um of diff/tap.23 in the kit's periphery rules, at 12 places, which
+the sign-off DRC run did not report. The taps now stand 0.18 um from the
+p-well's edge, each of those p-wells is 0.05 um taller, the array above the
+upper sampler cells moved up to keep the cells' gate contacts 0.235 um from
+its p-diffusion, and a unit test of the drawn core checks the hvi spacing.
 
 6 Model
 =======

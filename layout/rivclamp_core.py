@@ -31,6 +31,7 @@ BAR_LOW  = 0.22     # gate bar above the diffusion, clear of the strip contacts
 BAR      = 0.33
 IMPLANT  = 0.125
 HVI      = 0.185
+TAP_EDGE = 0.18     # thin p-tap to the n-well and hvi edge of its p-well (hvi spacing 0.175)
 LVTN     = 0.18
 WIRE     = 0.26     # met1 and met2 wires, 0.055 around a 0.15 via
 VIA      = 0.15
@@ -455,8 +456,9 @@ def self_cascode(canvas, router, x0, y0, vref_x, gate_x, plate_x):
     return [c_shape, db.Region(db.DBox(*inner).to_itype(0.001))]
 
 
-HALVING_LEVELS = {"half": 0.95, "diode": 1.96, "VSS": 2.96}
-HALVING_HEIGHT = 0.69 + 3.0 + 0.34
+HALVING_BASE   = TAP_EDGE + 0.29 + 0.27      # diffusion bottom above the p-well's edge
+HALVING_LEVELS = {"half": HALVING_BASE + 0.26, "diode": HALVING_BASE + 1.27, "VSS": HALVING_BASE + 2.27}
+HALVING_HEIGHT = HALVING_BASE + 3.0 + 0.34
 
 
 def halving_pair(canvas, router, x0, y0):
@@ -465,8 +467,8 @@ def halving_pair(canvas, router, x0, y0):
     levels = {net: y0 + offset for net, offset in HALVING_LEVELS.items()}
     for index, (drain, source) in enumerate((("diode", "half"), ("half", "VSS"))):
         x = x0 + index * (3.3 + 1.0)
-        well_tap = tap(canvas, "p", x + 0.36, y0 + 0.13, x + 2.94, y0 + 0.42)
-        part = row(canvas, x + 0.36, y0 + 0.69, "nlvt", 3.0, [(2.0, drain)], [drain, source])
+        well_tap = tap(canvas, "p", x + 0.36, y0 + TAP_EDGE, x + 2.94, y0 + TAP_EDGE + 0.29)
+        part = row(canvas, x + 0.36, y0 + HALVING_BASE, "nlvt", 3.0, [(2.0, drain)], [drain, source])
         cx = strip_x(part["strips"][1])
         wire(canvas, "met1", cx, part["strips"][1].bottom + 0.13, cx, well_tap.top - 0.13)
         finger_tracks(router, part, levels)
@@ -652,7 +654,7 @@ SWITCH_L      = 0.5
 WELL_EDGE     = 0.34             # n-diffusion to the n-well
 CELL_GAP      = 0.86             # n-well between two p-wells
 ROW_GAP       = 0.86             # n-well between rows of cells
-CELL_HEIGHT   = 0.13 + 0.29 + 0.27 + FINGER_W + WELL_EDGE
+CELL_HEIGHT   = TAP_EDGE + 0.29 + 0.27 + FINGER_W + WELL_EDGE
 CELL_LEFT     = 0.84             # tap riser before the first finger
 SWITCH_BASE   = 1.5              # switch diffusion above the finger row's bottom
 DIVIDER_HIGH  = 21.0             # XCT, VSAMP over VREC, square side
@@ -702,7 +704,7 @@ def sampler_cell(canvas, router, x, y, bottom, top, groups, tap_on_top):
     rows. Returns the opening, its low-voltage part, the right edge, the
     levels, the tap and the switch gate pads [(net, x, pad)].
     """
-    tap_y = y + WELL_EDGE + FINGER_W + 0.27 if tap_on_top else y + 0.13
+    tap_y = y + WELL_EDGE + FINGER_W + 0.27 if tap_on_top else y + TAP_EDGE
     base = y + WELL_EDGE if tap_on_top else tap_y + 0.29 + 0.27
     nodes = [bottom if not bits else f"{top}_{number}" for number, (_, bits) in enumerate(groups)]
     levels = {top: base + 1.3, bottom: base + 2.0}
@@ -1257,7 +1259,8 @@ def build(path, cell="rivclamp_core"):
     openings += self_cascode(canvas, router, x_sc, y_r1, vref_x, gate_x, ptat_x)
     u_width = cell_width([(UPPER_FINGERS, ())])
     r1 = (width - 0.4 - 1.03 - u_width, y_r1)
-    y_array = max(y_r1 + 12.54 + 0.76, y_r1 + 2 * CELL_HEIGHT + ROW_GAP + 0.33, bias["top"] + 0.37)
+    # the upper cells' gate contacts over the n-well keep 0.235 um from the array's p-diffusion
+    y_array = max(y_r1 + 12.54 + 0.76, y_r1 + 2 * CELL_HEIGHT + ROW_GAP + 0.37, bias["top"] + 0.37)
 
     # mirror array, long PMOS and the band of shared tracks under them
     band_levels = {net: y_array + 1.0 + TRACK * index for index, net in enumerate(BAND)}

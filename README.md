@@ -124,7 +124,7 @@ The macro has the pins below. VREF, VBP, READY and VSAMP are internal nets.
 The reference and the sampler with its trim switches form rivclamp_core, which
 is drawn by one klayout.db script, `layout/rivclamp_core.py`, and built by
 `make all` into `build/gds/rivclamp_core.gds`. The core measures 57.36 um by
-80.89 um (4,640 um2). The halving pair, the sampler units and the
+81.13 um (4,654 um2). The halving pair, the sampler units and the
 self-cascode stacks sit in isolated p-wells inside one deep n-well at VREC,
 and the reference diode's n-well at VSS lies outside it. The MIM capacitors
 of the V_ref filter, the divider, the READY timer and the coupling of
@@ -134,7 +134,11 @@ ready_n to VREC are placed over the devices.
 
 `signoff/rivclamp_core.toml` signs off the core alone: DRC in the kit's
 KLayout deck and in Magic's rules, LVS, and its drift on Magic's
-capacitance-only extraction. Magic counts one of the two drawn strips of the
+capacitance-only extraction. That DRC run does not report the spacing of the
+thick-oxide marker hvi to the diffusion and taps that it does not mark,
+0.175 um by diff/tap.23 of the kit's periphery rules, so the unit test
+`tests/test_hvispacing.py` checks it on the drawn core with
+`rivclamp/hvispacing.py`. Magic counts one of the two drawn strips of the
 reference diode twice, because the diode's source and drain are one net, so
 `make extracted` also writes a copy of Magic's netlist with that one device
 set back to its drawn junction, and the macro's configuration simulates
@@ -219,7 +223,7 @@ One bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold`.
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; `rivclamp.spice` is the top level |
 | benches | plain ngspice decks, one per bench of the sign-off configuration, and `rectifier.sp`, the rectifier bench model with its current servo |
-| rivclamp | trim routine, model fit, ngspice runner, the command benches (trim, loop, model, code, core comparison, drawn-diode runs) and the records writer |
+| rivclamp | trim routine, model fit, ngspice runner, the command benches (trim, loop, model, code, core comparison, drawn-diode runs), the records writer and the core's hvi spacing check |
 | model | the Verilog-A limiter model |
 | layout | the core's layout script and its picture |
 | crossings | configuration of the crossing corners, run outside CI with `make crossings` |
