@@ -108,7 +108,7 @@ Until the internal READY flag rises, the shunt is held off and a coarse
 clamp that needs no reference limits V_rec (Section 4). READY rises once a
 timer has run with the reference's current flowing, and V_ref is then
 within 2 % of its settled value, except when a field arrives with V_rec
-held at 0.9 V at ss, -20 C (5.1 %, and 5.4 % under a 5.0 V field, in the
+held at 0.9 V at ss, -20 C (5.0 %, and 5.4 % under a 5.0 V field, in the
 README's results). The start-up injection is ended only by the
 reference's own current, so nothing left on the macro's nodes can switch
 it off.
@@ -117,7 +117,7 @@ A field gap of 1 ms leaves up to 0.5 V on internal nodes. When the field
 returns on the specification's 0 to 2.2 V ramp in 20 us behind 1 kOhm, at
 code 8, the macro restarts at every corner, with the shunt under 0.23 uA
 below 1.7 V, and V_ref settles to 1 % in 154 us (tt), 309 us (ss, -20 C)
-and 89 us (ff, 70 C), which misses the 200 us of the first power-up at ss,
+and 141 us (ff, 70 C), which misses the 200 us of the first power-up at ss,
 -20 C. When a stronger field returns instead, V_rec rides the coarse clamp
 until READY, V_ref can take more than 200 us to settle, and the release of
 the shunt can briefly pull V_rec below 1.7 V (single runs, outside the
@@ -178,7 +178,7 @@ tests.
 =========
 
 The table below gives the specification's rows from one full `signoff run`
-of each configuration on the sources of commit e13d41c. Each worst figure is
+of each configuration, in the CI run of commit 699ffdc. Each worst figure is
 taken over tt, ss_cold (ss, 2.6 V field, -20 C) and ff_hot (ff, 5.0 V field,
 70 C), or over the 30 mismatch samples at tt; the power-up rows here
 (powerup_shunt and vref_settle), and the restart rows in the README's
@@ -207,12 +207,12 @@ model with those transistors.
      - met
    * - vlim_trimmed_mismatch, 30 samples
      - 1.97 to 2.03 V
-     - 1.986 to 2.011 V
+     - 1.982 to 2.009 V
      - transistors
      - met
    * - V_Lim spread before trim, sigma
      - reported
-     - 37.7 mV
+     - 29.2 mV
      - transistors
      - reported
    * - clamp_tt, V_Lim at code 8
@@ -232,7 +232,7 @@ model with those transistors.
      - met
    * - load_regulation, 10 uA to 2 mA
      - 100 mV
-     - -1.40 to 0.15 mV
+     - -1.39 to 0.15 mV
      - transistors
      - met
    * - limit_cycle at 100 uA
@@ -257,12 +257,12 @@ model with those transistors.
      - met
    * - vref_settle to 1 %
      - 200 us
-     - 138.8 us
+     - 139.0 us
      - transistors
      - met
    * - vref_drift, -20 to 70 C
      - 150 ppm/C
-     - 87.9 ppm/C
+     - 87.8 ppm/C
      - transistors
      - met
    * - core_vref_drift, Magic's netlist
@@ -272,12 +272,12 @@ model with those transistors.
      - open, tool
    * - core_vref_drift_drawn, drawn junction
      - 150 ppm/C
-     - 78.0 ppm/C
+     - 77.9 ppm/C
      - extracted core
      - met
    * - model_vlim, tt
      - 20 mV
-     - 0.01 mV
+     - 0.00 mV
      - model and transistors
      - met
    * - overshoot, 200 uA step (stretch)
@@ -291,15 +291,12 @@ model with those transistors.
      - transistors
      - missed
 
-The run of the core ends in SIGNOFF OPEN. The macro's run ends in SIGNOFF
-FAIL only because its pending list still held a row for
-ready_vref_slowramp, which it found met, and that row has since been
-removed. Neither is a sign-off. The project's own rows, among them the
-READY, restart and release rows that stay open, are in the
-README's results, and every open item is in signoff/pending with its best
-figure and reason. core_vref_drift is open because Magic counts one strip
-of the reference diode twice, and the row on the drawn junction stands in
-for it.
+Both runs end in SIGNOFF OPEN, and neither is a sign-off. The project's own
+rows, among them the READY, restart and release rows that stay open, are in
+the README's results, and every open item is in signoff/pending with its
+best figure and reason. core_vref_drift is open because Magic counts one
+strip of the reference diode twice, and the row on the drawn junction
+stands in for it.
 
 7 Limiter model
 ===============

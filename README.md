@@ -47,59 +47,57 @@ bench model, except in the power-up and restart rows (powerup_shunt,
 vref_settle, ready_vref_powerup and the three restart rows), which use the
 specification's source, 0 to 2.2 V in 20 us behind 1 kOhm, instead of the
 corner's field. The table below gives the figures of one full
-`signoff run signoff/rivclamp.toml` on the sources of commit e13d41c, in
+`signoff run signoff/rivclamp.toml`, in the CI run of commit 699ffdc, in
 which every bench simulated the extracted core (Section 4) with the schematic
-amplifier and shunt. That run still had a pending row for
-ready_vref_slowramp, found it met, and the row was removed. Every figure
-comes from code 8 at every corner, except vlim_trimmed
-and vlim_trimmed_mismatch, which use the code that the trim routine picks at
-27 C (8 at tt, 11 at ss_cold and 5 at ff_hot, and each mismatch sample its
-own). Where a bench gives two values, they are the two starts or steps that
-its row names.
+amplifier and shunt. Every figure comes from code 8 at every corner, except
+vlim_trimmed and vlim_trimmed_mismatch, which use the code that the trim
+routine picks at 27 C (8 at tt, 11 at ss_cold and 5 at ff_hot, and each
+mismatch sample its own). Where a bench gives two values, they are the two
+starts or steps that its row names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | vlim_trimmed (-20, 27, 70 C) | 1.93 to 2.07 V | 2.001, 2.000, 1.978 V | 1.999, 2.008, 1.990 V | 2.010, 1.992, 1.961 V | met |
-| vlim_trimmed_mismatch (30 samples) | 1.97 to 2.03 V | 1.986 to 2.011 V | | | met |
-| vlim_spread_untrimmed (sigma) | none | 37.7 mV | | | reported |
+| vlim_trimmed_mismatch (30 samples) | 1.97 to 2.03 V | 1.982 to 2.009 V | | | met |
+| vlim_spread_untrimmed (sigma) | none | 29.2 mV | | | reported |
 | clamp_tt | 1.90 to 2.10 V | 2.000 V | | | met |
 | clamp_full | 1.70 to 2.40 V | 2.000 V | 1.935 V | 2.049 V | met |
 | iq at V_rec = 1.5 V | 200 nA at tt | 82.4 nA | | | met |
-| load_regulation, 10 uA to 2 mA | 100 mV | 0.13 mV | -1.40 mV | 0.15 mV | met |
+| load_regulation, 10 uA to 2 mA | 100 mV | 0.12 mV | -1.39 mV | 0.15 mV | met |
 | limit_cycle at 100 uA | 20 mV | 0.16 mV | 0.09 mV | 0.00 mV | met |
-| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 85.9, 92.5, 88.3 | 93.0, 90.8, 79.1 | 69.2, 88.6, 88.5 | met |
+| phase_margin (10 uA, 100 uA, 2 mA) | 45 deg min | 85.9, 92.5, 88.3 | 93.0, 90.7, 79.1 | 69.2, 88.6, 88.5 | met |
 | gain_margin (10 uA, 100 uA, 2 mA) | 10 dB min | 90.2, 72.0, 53.2 | 91.6, 73.4, 55.3 | 79.0, 69.3, 50.0 | met |
 | powerup_shunt below 1.7 V | 5 uA | 0.22 uA | 0.38 uA | 0.67 uA | met |
-| vref_settle to 1 % | 200 us | 121.0 us | 108.5 us | 138.8 us | met |
-| vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 87.9 | 36.4 | met |
+| vref_settle to 1 % | 200 us | 121.2 us | 108.4 us | 139.0 us | met |
+| vref_drift, -20 to 70 C | 150 ppm/C | 58.9 | 87.8 | 36.4 | met |
 | line_regulation, 1.2 to 2.0 V (stretch) | 0.5 %/V | 2.72 | 0.042 | 2.04 | missed |
 | overshoot, 200 uA step (stretch; from 0 and from 10 uA) | 400 mV | 713, 166 mV | 661, 145 mV | 659, 187 mV | missed |
-| model_vlim (model against transistors) | 20 mV | 0.01 mV | | | met |
+| model_vlim (model against transistors) | 20 mV | 0.00 mV | | | met |
 | slowramp_shunt (own) | 5 uA | 0.020 uA | 0.009 uA | 0.029 uA | met |
-| slowramp_vref (own) | 1 % | 0.019 % | 0.001 % | 0.009 % | met |
-| ready_vref_powerup (own) | 2 % | 0.27 % | 0.26 % | 0.06 % | met |
+| slowramp_vref (own) | 1 % | 0.019 % | 0.006 % | 0.009 % | met |
+| ready_vref_powerup (own) | 2 % | 0.27 % | 0.25 % | 0.06 % | met |
 | ready_vref_slowramp (own) | 2 % | 0.48 % | 1.81 % | 0.07 % | met |
-| ready_vref_surge (own; from 0 and from 0.9 V) | 2 % | 0.71, 1.66 % | 1.38, 5.10 % | 0.18, 0.15 % | pending |
+| ready_vref_surge (own; from 0 and from 0.9 V) | 2 % | 1.11, 1.44 % | 1.38, 4.97 % | 0.18, 0.15 % | pending |
 | ready_hold (own) | 0 us | 0 us | 0 us | 0 us | met |
-| limit_cycle_mismatch (own, 30 samples) | 20 mV | 0.00 to 0.19 mV | | | met |
-| release_undershoot (own) | 100 mV | 318 mV | 463 mV | 330 mV | pending |
+| limit_cycle_mismatch (own, 30 samples) | 20 mV | 0.00 to 0.20 mV | | | met |
+| release_undershoot (own) | 100 mV | 318 mV | 470 mV | 330 mV | pending |
 | surge_peak (own; from 0 and from 0.9 V) | 3.0 V | 2.621, 2.610 V | 2.585, 2.588 V | 2.559, 2.560 V | met |
-| surge_recovery (own) | 1.90 to 2.10 V | 1.970, 1.974 V | 1.972, 2.035 V | 2.049 V | met |
+| surge_recovery (own) | 1.90 to 2.10 V | 1.970, 1.974 V | 1.972, 2.037 V | 2.049 V | met |
 | surge_peak_strong (own, 5.0 V field) | 3.0 V | 2.643, 2.644 V | 2.732, 2.734 V | 2.559, 2.560 V | met |
-| surge_recovery_strong (own, 5.0 V field) | 1.90 to 2.10 V | 1.968, 1.972 V | 1.945, 2.014 V | 2.049 V | met |
-| ready_vref_surge_strong (own, 5.0 V field) | 2 % | 0.66, 1.01 % | 1.49, 5.38 % | 0.18, 0.15 % | pending |
+| surge_recovery_strong (own, 5.0 V field) | 1.90 to 2.10 V | 1.968, 1.972 V | 1.945, 2.015 V | 2.049 V | met |
+| ready_vref_surge_strong (own, 5.0 V field) | 2 % | 0.66, 1.67 % | 1.49, 5.38 % | 0.18, 0.15 % | pending |
 | restart_shunt below 1.7 V (own, after a 1 ms gap) | 5 uA | 0.08 uA | 0.22 uA | 0.23 uA | met |
-| restart_vref_settle to 1 % (own, after a 1 ms gap) | 200 us | 154.1 us | 309.0 us | 89.3 us | pending |
+| restart_vref_settle to 1 % (own, after a 1 ms gap) | 200 us | 154.1 us | 309.1 us | 141.1 us | pending |
 | restart_regulation (own; lowest and highest) | 1.93 to 2.07 V | 2.000, 2.000 V | 1.935, 1.936 V | 2.049 V | met |
-| slowstart_shunt below 1.7 V (own; 10 and 30 ms ramps) | 5 uA | 0.0204, 0.0590 uA | 0.0006, 0.0002 uA | 0.0116, 0.0045 uA | met |
+| slowstart_shunt below 1.7 V (own; 10 and 30 ms ramps) | 5 uA | 0.0205, 0.0622 uA | 0.0006, 0.0002 uA | 0.0070, 0.0074 uA | met |
 
 Rows marked own belong to the project and are not locked. The core's own
 configuration, `signoff/rivclamp_core.toml`, adds the rows of the drawn
-core. From one `signoff run signoff/rivclamp_core.toml` of the same tree,
+core. From `signoff run signoff/rivclamp_core.toml` in the same CI run,
 core_vref_drift on Magic's netlist reads 113.2, 179.4 and 80.6 ppm/C (tt,
 ss_cold, ff_hot) and stays open with a reason that names the tool (Section
-4), core_vref_drift_drawn on the mended netlist reads 59.1, 78.0 and 37.1
-ppm/C, and the core measures 4,640 um2 against its goal of 5,000 um2. The
+4), core_vref_drift_drawn on the mended netlist reads 59.1, 77.9 and 37.1
+ppm/C, and the core measures 4,654 um2 against its goal of 5,000 um2. The
 restart rows repeat the power-up ramp after 3 ms of regulation and a 1 ms
 field gap. After such a gap the macro restarts at every corner, but at
 ss_cold V_ref takes 309 us to settle, against 200 us. The shortest benches
