@@ -32,6 +32,7 @@ BAR      = 0.33
 IMPLANT  = 0.125
 HVI      = 0.185
 TAP_EDGE = 0.18     # thin p-tap to the n-well and hvi edge of its p-well (hvi spacing 0.175)
+TAP_ROW  = TAP_EDGE + 0.29 + 0.27   # diffusion above that edge, past the tap
 LVTN     = 0.18
 WIRE     = 0.26     # met1 and met2 wires, 0.055 around a 0.15 via
 VIA      = 0.15
@@ -456,9 +457,8 @@ def self_cascode(canvas, router, x0, y0, vref_x, gate_x, plate_x):
     return [c_shape, db.Region(db.DBox(*inner).to_itype(0.001))]
 
 
-HALVING_BASE   = TAP_EDGE + 0.29 + 0.27      # diffusion bottom above the p-well's edge
-HALVING_LEVELS = {"half": HALVING_BASE + 0.26, "diode": HALVING_BASE + 1.27, "VSS": HALVING_BASE + 2.27}
-HALVING_HEIGHT = HALVING_BASE + 3.0 + 0.34
+HALVING_LEVELS = {"half": TAP_ROW + 0.26, "diode": TAP_ROW + 1.27, "VSS": TAP_ROW + 2.27}
+HALVING_HEIGHT = TAP_ROW + 3.0 + 0.34
 
 
 def halving_pair(canvas, router, x0, y0):
@@ -468,7 +468,7 @@ def halving_pair(canvas, router, x0, y0):
     for index, (drain, source) in enumerate((("diode", "half"), ("half", "VSS"))):
         x = x0 + index * (3.3 + 1.0)
         well_tap = tap(canvas, "p", x + 0.36, y0 + TAP_EDGE, x + 2.94, y0 + TAP_EDGE + 0.29)
-        part = row(canvas, x + 0.36, y0 + HALVING_BASE, "nlvt", 3.0, [(2.0, drain)], [drain, source])
+        part = row(canvas, x + 0.36, y0 + TAP_ROW, "nlvt", 3.0, [(2.0, drain)], [drain, source])
         cx = strip_x(part["strips"][1])
         wire(canvas, "met1", cx, part["strips"][1].bottom + 0.13, cx, well_tap.top - 0.13)
         finger_tracks(router, part, levels)
@@ -654,7 +654,7 @@ SWITCH_L      = 0.5
 WELL_EDGE     = 0.34             # n-diffusion to the n-well
 CELL_GAP      = 0.86             # n-well between two p-wells
 ROW_GAP       = 0.86             # n-well between rows of cells
-CELL_HEIGHT   = TAP_EDGE + 0.29 + 0.27 + FINGER_W + WELL_EDGE
+CELL_HEIGHT   = TAP_ROW + FINGER_W + WELL_EDGE
 CELL_LEFT     = 0.84             # tap riser before the first finger
 SWITCH_BASE   = 1.5              # switch diffusion above the finger row's bottom
 DIVIDER_HIGH  = 21.0             # XCT, VSAMP over VREC, square side
